@@ -1,0 +1,49 @@
+PYTHON ?= python3
+KLAYOUT ?= klayout
+PDK_ROOT ?= /opt/pdk
+SIGNOFF ?= signoff
+BUILD := build
+
+CELLS := $(shell $(PYTHON) -m pegref.views --list)
+SOURCES := $(wildcard pegref/*.py pegref/*/*.py)
+GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
+NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
+PINS := $(CELLS:%=$(BUILD)/pins/%.json)
+CONFIGS := primitives bandgap
+
+export PDK_ROOT
+
+.PHONY: all check test signoff $(CONFIGS:%=signoff-%) clean
+
+all: $(GDS) $(NETLISTS) $(PINS)
+	@echo "built $(words $(CELLS)) cells: $(CELLS)"
+	@for file in $^; do echo "  $$file"; done
+
+$(BUILD)/gds/%.gds: $(SOURCES) scripts/draw_cell.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/draw_cell.py \
+		-rd root=. -rd spec='$(shell $(PYTHON) -m pegref.views --spec $*)' -rd out=$@
+
+$(BUILD)/netlist/%.spice $(BUILD)/pins/%.json: $(SOURCES)
+	$(PYTHON) -m pegref.views --build $(BUILD) $*
+
+# the two configurations run at the same time
+check: all
+	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
+	echo "stage test: $$(( $$(date +%s) - start )) s"; [ $$status -eq 0 ] || exit $$status
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j2 signoff; status=$$?; \
+	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff: $(CONFIGS:%=signoff-%)
+
+$(CONFIGS:%=signoff-%): signoff-%: all
+	@mkdir -p $(BUILD)/logs
+	@$(SIGNOFF) run signoff/$*.toml > $(BUILD)/logs/signoff-$*.txt 2>&1; status=$$?; \
+	cat $(BUILD)/logs/signoff-$*.txt; \
+	tail -n 1 $(BUILD)/logs/signoff-$*.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) ' || status=1; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)

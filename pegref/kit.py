@@ -1,0 +1,41 @@
+"""Process kit facts used by the primitives."""
+
+KIT = "ihp-sg13g2"
+
+# LAYERS (GDS layer, datatype)
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+PSD = (14, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+NWELL = (31, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+
+PIN_DATATYPE = 2
+TEXT_DATATYPE = 25
+
+# RULES (um)
+CONT_SIZE = 0.16
+CONT_SPACE = 0.18
+ACTIV_OVER_CONT = 0.07
+VIA_SIZE = 0.19
+VIA_SPACE = 0.22
+METAL1_OVER_VIA = 0.05
+METAL_OVER_VIA = 0.05
+ACTIV_SPACE = 0.21
+PSD_OVER_ACTIV = 0.18
+NWELL_OVER_ACTIV = 0.31
+
+
+class KitError(ValueError):
+    """A request that the kit cannot serve."""
+
+
+def check_kit(name):
+    if name != KIT:
+        raise KitError(f"kit {name!r} is not supported: the primitives are drawn for {KIT} only")

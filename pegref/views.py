@@ -1,0 +1,73 @@
+"""Writes a cell's layout, netlist and pin list; the last two never read the layout."""
+
+import argparse
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+from pegref.cells import MATRIX, cell, make
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def write_views(primitive, build="build"):
+    root = pathlib.Path(build)
+    netlist = root / "netlist" / f"{primitive.name}.spice"
+    pins = root / "pins" / f"{primitive.name}.json"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    pins.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(f"* {primitive.name}: written by pegref.views from its parameters\n" + primitive.netlist())
+    pins.write_text(json.dumps(primitive.pins(), indent=1) + "\n")
+    return netlist, pins
+
+
+def write_gds(primitive_kind, name, parameters, build="build", klayout="klayout"):
+    """Draw the cell in KLayout, which loads the kit's PCells."""
+    out = pathlib.Path(build) / "gds" / f"{name}.gds"
+    spec = json.dumps({"primitive": primitive_kind, "name": name, "parameters": parameters})
+    environment = dict(os.environ)
+    pdk_root = environment.setdefault("PDK_ROOT", "/opt/pdk")
+    environment["KLAYOUT_PATH"] = f"{pdk_root}/ihp-sg13g2/libs.tech/klayout"
+    result = subprocess.run(
+        [klayout, "-zz", "-r", str(ROOT / "scripts" / "draw_cell.py"),
+         "-rd", f"root={ROOT}", "-rd", f"spec={spec}", "-rd", f"out={out}"],
+        env=environment, capture_output=True, text=True)
+    if result.returncode != 0 or not out.is_file():
+        raise RuntimeError(f"klayout failed to draw {name}:\n{result.stdout}{result.stderr}")
+    return out
+
+
+def build(primitive_kind, name, parameters, build="build", gds=True):
+    """Every view of one cell; a refused parameter set raises before any file is written."""
+    primitive = make(primitive_kind, name, parameters)
+    paths = list(write_views(primitive, build))
+    if gds:
+        paths.append(write_gds(primitive_kind, name, parameters, build))
+    return paths
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--spec", action="store_true", help="print a cell's primitive and parameters as JSON")
+    args = parser.parse_args(argv)
+    if args.list:
+        print(" ".join(MATRIX))
+        return 0
+    if args.spec:
+        for name in args.cells:
+            primitive, parameters = MATRIX[name]
+            print(json.dumps({"primitive": primitive, "name": name, "parameters": parameters}))
+        return 0
+    for name in args.cells or MATRIX:
+        for path in write_views(cell(name), args.build):
+            print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

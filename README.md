@@ -1,0 +1,58 @@
+# pegref-primitives
+
+pegref is a Python library of IHP SG13G2 layout primitives and of the blocks built only from them. The primitives are a 1:N common-centroid npn13G2 array, an interdigitated rppd array with dummies and trim taps, sg13_hv mirrors and a differential pair, ptap and ntap rings and cap_cmim decoupling. The blocks are a bandgap reference (`bandgap`) and a bias tree (`bias_tree`), with the trim and sequencer RTL co-simulated in ngspice.
+
+Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and its netlist and pin list are written by separate code from the same parameters, so LVS compares two independent views. Each primitive and block is proven by its own ngspice bench over corners and mismatch, and must be clean in DRC and LVS and still in specification after extraction.
+
+## Status
+
+The npn13G2 array is drawn at the plan's two points and signed off through DRC, LVS, extraction and both of its specification rows. Everything else is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+
+| cell | what it is |
+|---|---|
+| `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies |
+| `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies |
+
+See `doc/npn_array.rst` for the array, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI.
+
+## Use
+
+On a machine with the tools below, two commands do everything:
+
+```
+make          # every layout, netlist and pin list into build/, and a list of what was built
+make check    # the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
+```
+
+`make check` is the test command, and `.ci/run` installs the Python packages into `.venv` and calls it. Set `PYTHON=.venv/bin/python` when the packages live in that venv.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch, faults |
+| KLayout 0.30 | drawing, with the kit's PCells loaded through KLAYOUT_PATH |
+| ngspice 45 | every bench |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
+| Python 3.11, pytest, klayout | the library and its unit tests |
+| GNU make, rsync | the build and the lock copy |
+
+Only a `SIGNOFF PASS` line from `signoff run` is a sign-off. OPEN means that everything that failed is on the pending list, so an OPEN cell is not signed off.
+
+The lab document that the specification started from ("How to Design Bandgap Circuits", Lab02 Specifications) names a process that is not installed here, so IHP SG13G2, the kit on this machine, stands in for it. Every tool and package that the plan names is installed here.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `pegref/primitives/` | one module for each primitive |
+| `pegref/cells.py` | the cells of the matrix and their parameters |
+| `pegref/views.py` | netlist and pin list writer, and the call that draws a cell in KLayout |
+| `scripts/` | the KLayout entry point |
+| `benches/` | ngspice decks, one folder for each block |
+| `signoff/` | configurations, the locked limits copied from the lock, and the pending list |
+| `tests/` | pytest; `tests/cases/` holds own inputs and fault patches |
+| `doc/` | design notes, the review table and the CI budget |
+
+The locked limits are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.
