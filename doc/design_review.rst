@@ -1,0 +1,99 @@
+Design review table
+===================
+
+This table carries the findings of the first design review of the plan (F1 to F10) and the cases of the second review. For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+
+Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the bench ``benches/primitives/npn.sp``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Typical corner, 3.3 V, start-up branch open: VREF stays at 0 V, and an error taken against the run's own end value reads 0 mV.
+     - high
+     - The start-up error is taken against an unforced op in the same deck. The operating_point row holds VREF at the middle code between 0.9 and 1.4 V, and a fault draws the start-up pull-down open.
+     - Step 5: settling_from_off, settling_from_on, operating_point and the fault startup_removed, all pending.
+   * - F2
+     - drift_mismatch over 40 samples: a one-temperature trim turns amplifier offset into slope, about 20 ppm/C per mV at R2/R1 = 6.7, and a 10/2 input pair has about 2.4 mV sigma.
+     - high
+     - N = 24 (R2/R1 near 4.7), an offset budget of 0.5 mV sigma (about 200 um2 per input device), pair_offset_mismatch at 3 mV (3 sigma), and a 40-sample drift run on the schematic before layout.
+     - Step 3 (pair_offset_mismatch), step 4 (schematic drift_mismatch) and step 5 (drift_mismatch after extraction), all pending.
+   * - F3
+     - A lift resistor in each branch turns a 1 % mirror mismatch into 2.7 mV of offset, about 57 ppm/C after trim.
+     - high
+     - One lift resistor RL under both BJTs, so the term falls to VT times the mismatch.
+     - Steps 4 and 5: drift_mismatch and the untrimmed_spread stretch row, pending.
+   * - F4
+     - The trim rows read VREF at 27 C and were voided at the extreme corners. At 27 C, 0.5 kohm taps gave 29.2 to 30 mV of range against the 30 mV minimum.
+     - high
+     - The trim rows carry at = {temp = 27}. Taps of 0.55 kohm give 2.2 mV steps and 33 mV of range. R2/R1 comes from the simulated slope of delta VBE. Trim points use dc temp 27 27 1.
+     - Steps 4 and 5: trim_range, trim_step, trim_monotonic and the drift rows, pending. The primitives run shows the simulated delta VBE 2.4 % above kT/q ln 24 at 27 C and 4.1 % above at 125 C, so the slope is indeed steeper than the ideal one.
+   * - F5
+     - Typical, 27 C, 3.3 V: a thick-oxide PMOS pass device with its n-well at VDDA passing 1.05 V has about 0.9 Gohm on, and the 5 pF load takes milliseconds.
+     - high
+     - The pass tree's n-wells are tied to the top of the ladder.
+     - Step 5: settling_from_off and settling_from_on at 3.3 V at every corner, pending.
+   * - F6
+     - A single-stage loop is dominated by the upper bus, so a capacitor at one tenth still leaves about 75 degrees and the compensation fault cannot fail.
+     - high
+     - A two-stage amplifier with a cap_cmim Miller capacitor; the sizing code must show at least 55 degrees at the worst corner and under 40 degrees at one tenth.
+     - Step 5: phase_margin and the fault compensation_shrunk, pending.
+   * - F7
+     - ss, -40 C, 1.65 V: an NMOS follower in the bias tree needs its gate at about 1.86 V.
+     - high
+     - The OTA drives a PMOS pass device from VDDA, which needs about 0.58 V, and a matched PMOS copies the current.
+     - Step 7: constant_current and bias_line_change at slow_cold and fast_hot, pending.
+   * - F8
+     - Resistance extraction on cells without MOS can fail, and a failing pex would fail both rppd rows on every landing.
+     - medium
+     - Cells with no MOS keep parasitics = "c", and the rppd strap resistance is a hand calculation in the primitive's tests.
+     - Both npn cells keep "c", and pex passed for both in the primitives run. The rppd rows and the strap calculation come in step 2, pending.
+   * - F9
+     - The first plan's CI load was about 240 core-minutes, at least 120 minutes on two cores.
+     - high
+     - At most 100 core-minutes and 45 minutes on the longest serial path, both configurations at once, the blocks' points plus one extreme per primitive, and a measured time table.
+     - ``doc/ci_budget.rst``, measured with the npn array on two cores. ``make check`` runs both configurations at the same time.
+   * - F10
+     - One unit device against 24 gives 2.65 mV sigma of delta VBE, so the worst of 40 samples runs about 30 mV of VREF past the 16.5 mV half range of the trim.
+     - high
+     - M = 4 unit devices and a Q3 of 4 in the same centroid, 104 devices in all, with npn_delta_vbe_mismatch at 5.0 mV (3 sigma).
+     - Built now as ``npn_m4n24``. In the primitives run npn_delta_vbe_mismatch met 4.66 mV (3 sigma of 40 samples, sigma 1.53 mV). drift_mismatch and the trim rows follow in steps 4 and 5, pending.
+
+Second review
+-------------
+
+The second review read the plan and the specification and gave three cases. We ran the shortest simulation that shows each where a sketch could serve, on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - case
+     - failing case
+     - severity
+     - rule for the part
+     - covered by
+   * - 1
+     - The bias tree's constant-current loop has two gain stages, the pass gate and the string top, and no capacitor, so it can nearly oscillate while every bias row, all DC or slow, still passes.
+     - high
+     - A cap_cmim Miller capacitor from the pass gate to the string top (20 x 20 um in the first sizing), a core view with the feedback strap open, and a Tian bench holding at least 50 degrees at every corner and at 1.65 and 3.3 V (``doc/bias_tree.rst``).
+     - The case held. A sketch of the loop on the kit's models (``benches/studies/bias_loop_stability.sp``) had 10.7 degrees at typical and 4.5 degrees at slow_cold without the capacitor, and 73 to 75 degrees with it. The block's bench comes in step 7, pending as ``pegref:spec:bias_loop_phase_margin``.
+   * - 2
+     - READY is a cycle count, but no clock frequency is defined: with a 20 MHz clock READY comes at 4 us, and with 500 kHz at 160 us, and no row sees either.
+     - high
+     - State the clock range and derive the count from it: C / f_max at least the worst settling time and C / f_min at most 100 us. The starting point is 0.8 to 1.25 MHz with C = 80 (``doc/controller.rst``).
+     - Step 6: cosim at both ends of the range at 1.65 and 3.3 V, pending as ``pegref:spec:ready_clock_range``. Nothing was simulated, because the controller does not exist yet.
+   * - 3
+     - The plan's constant-current string is partly rhigh, which no primitive draws, and an rppd-only string drifts beyond the 100 ppm/C of constant_drift.
+     - high
+     - The string is rppd only, and one more IPTAT mirror output sinks about 5.3 % of the constant current from the string top (``doc/bias_tree.rst``).
+     - The case held. An rppd string at a fixed 1.04 V (``benches/studies/bias_string_drift.sp``) drifted 176.7 ppm/C at res_typ, and with a 0.525 uA sink that tracks the rppd corner 17.9 to 18.3 ppm/C at every res corner. The block comes in step 7, pending as ``pegref:spec:bias_string_rppd_only``.

@@ -1,0 +1,61 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from pegref.cells import cell
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "primitives", "npn.sp")
+BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
+
+
+def run_bench(folder, hbt="hbt_typ", cells=("npn_m4n24", "npn_m1n8")):
+    """The bench on the schematic netlists at 27 C, the way signoff frames a deck."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to run the bench")
+    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    title, *body = open(BENCH).read().splitlines()
+    header = [
+        title,
+        f".lib {MODELS}/cornerHBT.lib {hbt}",
+        ".option seed=7",
+        ".temp 27",
+        ".param vdd=3.3",
+    ] + [cell(name).netlist() for name in cells]
+    (folder / "run.sp").write_text("\n".join(header + body) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M):
+        figures.setdefault(name, []).append(float(value))
+    return result, figures
+
+
+def test_ratio_agrees_with_hand_calculation(tmp_path):
+    result, figures = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    thermal = BOLTZMANN_OVER_CHARGE * (27 + 273.15)
+    hand = figures["dvbe_total_mv"][0] / 1000 / (thermal * math.log(24))
+    assert figures["dvbe_ratio"][0] == pytest.approx(hand, rel=1e-6)
+    assert 0.97 < figures["dvbe_ratio"][0] < 1.05
+    assert 0.97 < figures["dvbe_ratio"][1] < 1.05
+    assert abs(figures["dvbe_mv"][0]) < 1e-4
+
+
+def test_reference_leaves_the_mismatch_in(tmp_path):
+    result, figures = run_bench(tmp_path, hbt="hbt_typ_mismatch")
+    assert result.returncode == 0, result.stderr
+    assert 0.01 < abs(figures["dvbe_mv"][0]) < 10
+
+
+def test_missing_cell_gives_no_figures(tmp_path):
+    result, figures = run_bench(tmp_path, cells=("npn_m4n24",))
+    assert result.returncode != 0
+    assert "unknown subckt" in result.stdout + result.stderr
+    assert figures == {}

@@ -13,7 +13,7 @@ The npn13G2 array is drawn at the plan's two points and signed off through DRC, 
 | `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies |
 | `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies |
 
-See `doc/npn_array.rst` for the array, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI.
+See `doc/npn_array.rst` for the array, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them, whose decks are in `benches/studies/`.
 
 ## Use
 
