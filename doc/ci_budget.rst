@@ -8,7 +8,7 @@ All times below were measured on this machine with every process pinned to two c
 Signoff checks
 --------------
 
-Each check was run alone with ``signoff run signoff/NAME.toml --only CHECK`` on the tree of the first npn array commit, after ``make``.
+Each check was run alone with ``signoff run signoff/NAME.toml --only CHECK`` after ``make``, with the npn cells, the npn bench and the fault npn_ratio_halved in place.
 
 ================  ========  ==========  ==========  =================================================
 configuration     check     wall (s)    CPU (s)     what it ran
@@ -49,12 +49,12 @@ Whole run
 ==============  ==========
 stage           wall (s)
 ==============  ==========
-apt packages    3
+apt packages    1
 tools           0
-venv            9
-make            5
-make check      25
-total           42
+venv            8
+make            4
+make check      23
+total           36
 ==============  ==========
 
-That is 0.7 minutes of wall time and under 1.5 core-minutes, against 45 minutes serial and 100 core-minutes. The budget leaves room for the remaining primitives, both blocks and their Monte Carlo rows, which will dominate once transient and temperature benches run on the extracted blocks.
+The whole run took 51 s of CPU time (45.6 s user and 5.2 s system). That is 0.6 minutes of wall time and under 1 core-minute, against 45 minutes serial and 100 core-minutes. The budget leaves room for the remaining primitives, both blocks and their Monte Carlo rows, which will dominate once transient and temperature benches run on the extracted blocks.
