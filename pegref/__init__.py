@@ -1,1 +1,0 @@
-"""IHP SG13G2 layout primitives and the blocks built from them."""

@@ -1,5 +1,3 @@
-"""The cells that make builds and signoff judges."""
-
 from pegref.primitives.npn_array import NpnArray
 
 PRIMITIVES = {"npn_array": NpnArray}

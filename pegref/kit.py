@@ -1,5 +1,3 @@
-"""Process kit facts used by the primitives."""
-
 KIT = "ihp-sg13g2"
 
 # LAYERS (GDS layer, datatype)

@@ -1,5 +1,3 @@
-"""Writes a cell's layout, netlist and pin list; the last two never read the layout."""
-
 import argparse
 import json
 import os
@@ -49,7 +47,7 @@ def build(primitive_kind, name, parameters, build="build", gds=True):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the netlist and pin list of each cell.")
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")

@@ -1,4 +1,3 @@
-# klayout -zz -r scripts/draw_cell.py -rd root=DIR -rd spec=JSON -rd out=FILE
 import json
 import os
 import sys

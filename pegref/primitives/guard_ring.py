@@ -1,5 +1,3 @@
-"""Closed ptap or ntap ring around a bounding box."""
-
 from dataclasses import dataclass
 
 from pegref import kit

@@ -1,5 +1,3 @@
-"""1:N common-centroid npn13G2 array with a dummy ring and a ptap ring."""
-
 import math
 from dataclasses import dataclass, field
 
