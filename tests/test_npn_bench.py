@@ -20,6 +20,8 @@ def run_bench(folder, hbt="hbt_typ", cells=("npn_m4n24", "npn_m1n8")):
         pytest.fail("ngspice is needed to run the bench")
     shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
     title, *body = open(BENCH).read().splitlines()
+    # print full precision, as signoff's runs do, so the hand comparison can be tight
+    body = [line + ("\nset numdgt=10" if line.strip() == ".control" else "") for line in body]
     header = [
         title,
         f".lib {MODELS}/cornerHBT.lib {hbt}",
