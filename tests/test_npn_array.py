@@ -121,7 +121,8 @@ def test_pin_list_records_dummies_and_ring():
     record = cell("npn_m4n24").pins()
     assert [port["name"] for port in record["ports"]] == ["C1", "E1", "C2", "E2", "C3", "E3", "VSSA"]
     assert len(record["dummies"]) == 150 - 104
-    assert record["ring"]["kind"] == "ptap" and record["ring"]["net"] == "VSSA"
+    assert [(ring["kind"], ring["net"]) for ring in record["rings"]] == [("ptap", "VSSA")]
+    assert {dummy["device"] for dummy in record["dummies"]} == {"npn13G2"}
     width, height = record["size_um"]
     for site in record["dummies"] + record["groups"]["Q2"]["sites"]:
         x, y = site["center_um"]

@@ -220,7 +220,7 @@ class NpnArray:
             "ports": [],
             "groups": {},
             "dummies": [],
-            "ring": self.ring.record(self.guard_inner(), (dx, dy)),
+            "rings": [self.ring.record(self.guard_inner(), (dx, dy))],
         }
         nets = self.ports()[:-1]
         for index, net in enumerate(nets):
@@ -235,7 +235,8 @@ class NpnArray:
             if group:
                 record["groups"][f"Q{group}"]["sites"].append({"row": row, "column": column, "center_um": center})
             else:
-                record["dummies"].append({"row": row, "column": column, "center_um": center, "net": "VSSA"})
+                record["dummies"].append(
+                    {"device": MODEL, "row": row, "column": column, "center_um": center, "net": "VSSA"})
         return record
 
     def _label_point(self, net_index, shift):
