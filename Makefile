@@ -1,10 +1,30 @@
-PYTHON ?= python3
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+BASE_PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
 SIGNOFF ?= signoff
 BUILD := build
 
+# PYTHON PACKAGES
+# The venv makefile is remade before anything else, and make restarts once it exists, so the cell list below is read
+# with the venv's Python. Until then VENV_READY is unset and the list is left empty on purpose.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+ifneq ($(MAKECMDGOALS),clean)
+include $(VENV)/packages.mk
+endif
+else
+VENV_READY := 1
+endif
+
+# CELLS
+ifdef VENV_READY
 CELLS := $(shell $(PYTHON) -m pegref.views --list)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m pegref.views --list failed, so the cells are unknown)
+endif
+endif
+
 SOURCES := $(wildcard pegref/*.py pegref/*/*.py)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
@@ -47,3 +67,12 @@ $(CONFIGS:%=signoff-%): signoff-%: all
 
 clean:
 	rm -rf $(BUILD)
+
+# The venv holds the dependencies alone, never pegref itself, because signoff runs make in a copy of the tree and
+# that copy must import its own pegref from the working directory.
+$(VENV)/packages.mk: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(BASE_PYTHON) -c 'import tomllib; project = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+		print(*project["dependencies"], *project["optional-dependencies"]["test"], sep="\n")' > $(VENV)/requirements.txt
+	$(VENV)/bin/python -m pip install -q -r $(VENV)/requirements.txt
+	echo 'VENV_READY := 1' > $@

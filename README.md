@@ -17,14 +17,14 @@ See `doc/npn_array.rst` for the array, `doc/design_review.rst` for the review fi
 
 ## Use
 
-On a machine with the tools below, two commands do everything:
+On a machine with the tools below, two commands do everything, from a fresh clone on:
 
 ```
-make          # every layout, netlist and pin list into build/, and a list of what was built
+make          # the venv, then every layout, netlist and pin list into build/, and a list of what was built
 make check    # the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
 ```
 
-`make check` is the test command, and `.ci/run` installs the Python packages into `.venv` and calls it. Set `PYTHON=.venv/bin/python` when the packages live in that venv.
+The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
 
 ## Tools
 
@@ -35,12 +35,13 @@ make check    # the unit tests, then signoff run on signoff/primitives.toml and 
 | ngspice 45 | every bench |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
-| Python 3.11, pytest, klayout | the library and its unit tests |
+| Python 3.11 with its venv module | the library, and the `.venv` that make creates |
+| pytest, klayout (Python packages) | the unit tests, installed into `.venv` by make |
 | GNU make, rsync | the build and the lock copy |
 
 Only a `SIGNOFF PASS` line from `signoff run` is a sign-off. OPEN means that everything that failed is on the pending list, so an OPEN cell is not signed off.
 
-The lab document that the specification started from ("How to Design Bandgap Circuits", Lab02 Specifications) names a process that is not installed here, so IHP SG13G2, the kit on this machine, stands in for it. Every tool and package that the plan names is installed here.
+The lab document that the specification started from ("How to Design Bandgap Circuits", Lab02 Specifications) names a process that is not installed here, so IHP SG13G2, the kit on this machine, stands in for it. Every tool that the plan names is on this machine's image, and make installs the Python packages.
 
 ## Layout of the repository
 
