@@ -6,10 +6,11 @@ Bias tree
 Rules from the second review
 ----------------------------
 
-The study ``doc/studies/bias_tree_cases.rst`` gives the runs behind these rules.
+The study "Bias tree study: loop stability and string drift" gives the runs behind these rules.
 
 - The constant-current loop is compensated by a cap_cmim Miller capacitor from the pass gate to the string top, 20 x 20 um in the first sizing. Without it the sketch loop had 11 degrees of phase margin at typical and under 5 degrees at slow_cold.
-- The block has a core view with the strap between the string top and the OTA's feedback input left open, and a Tian bench probes it there. The margin must be at least 50 degrees at typical, slow_cold and fast_hot, at VDDA of 1.65 and 3.3 V, and below 50 degrees with the capacitor at one tenth of its area.
+- ``bias_tree_core`` is ``bias_tree`` with the strap between the string top and the OTA's feedback input left open, and brings both ends out as pins BLO and BLI. The ``bias_loop`` bench probes the loop between them with two ac runs (Tian). The specification row bias_phase_margin holds the margin to at least 50 degrees at every corner, at VDDA of 1.65 and 3.3 V.
+- The fault bias_compensation_shrunk draws the capacitor at one tenth of its area and must fail spec:bias_phase_margin. In the sketch that gave 35 to 43 degrees.
 - The string is rppd only, because the blocks are made from the primitives alone and no primitive draws rhigh. Alone it drifts by about 177 ppm/C.
 - One more NMOS output of the IPTAT mirror sinks about 5.3 % of the constant current from the string top (0.525 uA of 10 uA at 27 C), and the string is sized for the rest. The sink is taken from the bandgap's IPTAT so that it follows the rppd corner, and the sizing code picks its value from the simulated IPTAT slope.
 - On the schematic the box drift of every constant output stays below 30 ppm/C at every corner.

@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10) and the cases of the second review. For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review and the findings of the review of the bias tree and controller change (G1 and G2). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
-Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the bench ``benches/primitives/npn.sp``.
+Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the bench ``benches/primitives/npn.sp``, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, which has no bench yet.
 
 First review
 ------------
@@ -86,14 +86,39 @@ The second review read the plan and the specification and gave three cases. We r
      - The bias tree's constant-current loop has two gain stages, the pass gate and the string top, and no capacitor, so it can nearly oscillate while every bias row, all DC or slow, still passes.
      - high
      - A cap_cmim Miller capacitor from the pass gate to the string top (20 x 20 um in the first sizing), a core view with the feedback strap open, and a Tian bench holding at least 50 degrees at every corner and at 1.65 and 3.3 V (``doc/bias_tree.rst``).
-     - The case held. A sketch of the loop on the kit's models (``benches/studies/bias_loop_stability.sp``) had 10.7 degrees at typical and 4.5 degrees at slow_cold without the capacitor, and 73 to 75 degrees with it. The block's bench comes in step 7, pending as ``pegref:spec:bias_loop_phase_margin``.
+     - The case held. A sketch of the loop on the kit's models (``benches/studies/bias_loop_stability.sp``) had 10.7 degrees at typical and 4.5 degrees at slow_cold without the capacitor, and 73 to 75 degrees with it. Step 7: bias_phase_margin, which the ``bias_loop`` bench measures on ``bias_tree_core``, and the fault bias_compensation_shrunk, both pending.
    * - 2
      - READY is a cycle count, but no clock frequency is defined: with a 20 MHz clock READY comes at 4 us, and with 500 kHz at 160 us, and no row sees either.
      - high
-     - State the clock range and derive the count from it: C / f_max at least the worst settling time and C / f_min at most 100 us. The starting point is 0.8 to 1.25 MHz with C = 80 (``doc/controller.rst``).
-     - Step 6: cosim at both ends of the range at 1.65 and 3.3 V, pending as ``pegref:spec:ready_clock_range``. Nothing was simulated, because the controller does not exist yet.
+     - State the clock range and derive the count from it: C / f_max at least the worst settling time and C / f_min at most 100 us. The starting point was 0.8 to 1.25 MHz with C = 80, which G1 changed to C = 76 and L = 2.
+     - Step 6: sequencer_clock_error and sequencer_clock_time, which run cosim at both ends of the range at 1.65 and 3.3 V, pending. Nothing was simulated, because the controller does not exist yet.
    * - 3
      - The plan's constant-current string is partly rhigh, which no primitive draws, and an rppd-only string drifts beyond the 100 ppm/C of constant_drift.
      - high
      - The string is rppd only, and one more IPTAT mirror output sinks about 5.3 % of the constant current from the string top (``doc/bias_tree.rst``).
      - The case held. An rppd string at a fixed 1.04 V (``benches/studies/bias_string_drift.sp``) drifted 176.7 ppm/C at res_typ, and with a 0.525 uA sink that tracks the rppd corner 17.9 to 18.3 ppm/C at every res corner. The block comes in step 7, pending as ``pegref:spec:bias_string_rppd_only``.
+
+Review of the bias tree and controller change
+---------------------------------------------
+
+The review of the bias tree and controller change read the requirements and the changed plan, and gave two findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - At 0.8 MHz a count of 80 gives READY at exactly 100.0 us before the wait for the first edge, the synchroniser and the d_cosim output delay, so sequencer_clock_time would read 100 to 104 us at every corner and supply and could never be met.
+     - high
+     - READY comes C counted cycles plus a fixed latency of L cycles after EN_REQ, and (C + L + 1) / f_min stays below 100 us. C = 76 and L = 2 give READY at 61 to 99 us over 0.8 to 1.25 MHz, so VREF must settle within 10 mV by 60 us (Bandgap controller, section Clock range and ready count).
+     - Step 6: sequencer_clock_error and sequencer_clock_time at 0.8 and 1.25 MHz and at 1.65 and 3.3 V, pending. Nothing was simulated, because the controller does not exist yet.
+   * - G2
+     - Once the lock is copied, bias_phase_margin, sequencer_clock_error and sequencer_clock_time have no bench, and the project's own keys ``pegref:spec:bias_loop_phase_margin`` and ``pegref:spec:ready_clock_range`` do not excuse them, so every landing ends SIGNOFF FAIL. The cell ``bias_tree_core`` has no pending row either.
+     - medium
+     - The lock is copied, the three rows are listed under bandgap keys, ``bias_tree_core`` is a cell of the bandgap configuration with no layout yet and a pending row, and the two own keys are dropped. The bias tree's rule of a capacitor at one tenth became the fault bias_compensation_shrunk, which must fail spec:bias_phase_margin.
+     - The bandgap run ends SIGNOFF OPEN, with each of the three rows failing for want of its bench under its pending row and no pending row without a failure, and ``signoff lock`` passes. The fault comes with the bias tree in step 7, pending.

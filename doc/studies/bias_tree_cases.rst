@@ -103,13 +103,13 @@ Rule for the bias_tree step:
 
 - The constant-current loop is compensated by a cap_cmim Miller capacitor
   from the pass gate to the string top, 20 x 20 um in the first sizing.
-- The block has a core view with one strap open between the string top and
-  the OTA's feedback input, and a Tian bench (two ac runs) probes it there.
-- The phase margin must be at least 50 degrees at typical, slow_cold and
-  fast_hot, at VDDA of 1.65 and 3.3 V, and below 50 degrees with the
-  capacitor at one tenth of its area. The specification's phase_margin row
-  names only ``bandgap_core``, so we hold ``bias_tree`` to this rule in its own
-  tests.
+- The core view ``bias_tree_core`` leaves one strap open between the string
+  top and the OTA's feedback input, at pins BLO and BLI, and the
+  ``bias_loop`` bench (two ac runs) probes the loop there.
+- The specification row bias_phase_margin holds the phase margin to at
+  least 50 degrees at every corner, at VDDA of 1.65 and 3.3 V.
+- The fault bias_compensation_shrunk draws the capacitor at one tenth of its
+  area and must fail spec:bias_phase_margin.
 
 String drift without rhigh
 --------------------------
