@@ -92,6 +92,35 @@ def test_unit_groups_sit_nearest_the_centre():
     assert max(units) <= min(others)
 
 
+# row 0 first, as drawn from the bottom up
+PLACEMENT_MAPS = {
+    "npn_m4n24": [
+        "2222222222222",
+        "2222222222222",
+        "2222221222222",
+        "2222231322222",
+        "2222231322222",
+        "2222221222222",
+        "2222222222222",
+        "2222222222222",
+    ],
+    "npn_m1n8": [
+        "222",
+        "212",
+        "222",
+    ],
+}
+
+
+@pytest.mark.parametrize("name", sorted(PLACEMENT_MAPS))
+def test_matrix_placement_is_pinned(name):
+    array = cell(name)
+    rows, columns = array.grid()
+    placement = array.placement()
+    drawn = ["".join(str(placement[(row, column)]) for column in range(columns)) for row in range(rows)]
+    assert drawn == PLACEMENT_MAPS[name]
+
+
 def test_dummy_ring_surrounds_the_core():
     array = cell("npn_m1n8")
     sites = array.sites()

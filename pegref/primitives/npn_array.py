@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass, field
 
 from pegref import kit
+from pegref.primitives.centroid import CentroidError, point_symmetric, squarest_grid
 from pegref.primitives.guard_ring import GuardRing, contact_box
 
 MODEL = "npn13G2"
@@ -97,51 +98,19 @@ class NpnArray:
     # PLACEMENT
     def grid(self):
         """Rows and columns of the matched core, the most nearly square that fits the count."""
-        total = self.instances
-        rows = max(divisor for divisor in range(1, math.isqrt(total) + 1) if total % divisor == 0)
-        columns = total // rows
-        if columns / rows > MAX_ASPECT:
-            raise NpnArrayError(
-                f"M = {self.units}, N = {self.ratio}: {total} instances fit no centroid grid "
-                f"(the squarest is {rows} x {columns})")
-        return rows, columns
+        try:
+            return squarest_grid(self.instances, MAX_ASPECT)
+        except CentroidError as error:
+            raise NpnArrayError(f"M = {self.units}, N = {self.ratio}: {error}") from None
 
     def placement(self):
         """Group number (1, 2 or 3) of every core site, keyed by (row, column)."""
         rows, columns = self.grid()
-        mirror = lambda site: (rows - 1 - site[0], columns - 1 - site[1])
-        center = ((rows - 1) / 2, (columns - 1) / 2)
-        sites = sorted(
-            ((row, column) for row in range(rows) for column in range(columns)),
-            key=lambda site: ((site[0] - center[0]) ** 2 + (site[1] - center[1]) ** 2, site))
-        middle = [site for site in sites if site == mirror(site)]
-        pairs = [(site, mirror(site)) for site in sites if site < mirror(site)]
-
-        unit_groups = [1, 3] if self.second_unit else [1]
-        need = {group: self.units for group in unit_groups}
-        assigned = {}
-        if self.units % 2:
-            if not middle or len(unit_groups) > 1:
-                raise NpnArrayError(
-                    f"M = {self.units}, N = {self.ratio}: an odd unit group needs the centre site of a "
-                    f"{rows} x {columns} grid" + (", which two unit groups cannot share" if middle else ", which has none"))
-            assigned[middle[0]] = 1
-            need[1] -= 1
-        order = [unit_groups[0], unit_groups[-1], unit_groups[-1], unit_groups[0]]
-        index = 0
-        for pair in pairs:
-            if not any(need.values()):
-                break
-            group = order[index % 4]
-            index += 1
-            if need[group] == 0:
-                group = next(other for other in unit_groups if need[other])
-            for site in pair:
-                assigned[site] = group
-            need[group] -= 2
-        for site in sites:
-            assigned.setdefault(site, 2)
-        return assigned
+        units = {1: self.units, 3: self.units} if self.second_unit else {1: self.units}
+        try:
+            return point_symmetric(rows, columns, units, rest=2)
+        except CentroidError as error:
+            raise NpnArrayError(f"M = {self.units}, N = {self.ratio}: {error}") from None
 
     def sites(self):
         """Every site of the drawn grid with its role: a group number, or 0 for a dummy."""
