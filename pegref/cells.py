@@ -1,11 +1,20 @@
 from pegref.primitives.npn_array import NpnArray
+from pegref.primitives.rppd_array import RppdArray
+from pegref.tile import PrimitiveTile
 
-PRIMITIVES = {"npn_array": NpnArray}
+PRIMITIVES = {"npn_array": NpnArray, "rppd_array": RppdArray, "tile": PrimitiveTile}
 
 MATRIX = {
     "npn_m4n24": ("npn_array", {"units": 4, "ratio": 24, "second_unit": True}),
     "npn_m1n8": ("npn_array", {"units": 1, "ratio": 8}),
+    "rppd_bandgap": ("rppd_array", {
+        "width_um": 1.0, "length_um": 10.5, "trim_width_um": 3.86, "taps": 16, "ladder": "R2",
+        "groups": {"R1": 10, "R2": 44, "RL": 18, "RB": 30, "RZ": 12}}),
+    "rppd_narrow": ("rppd_array", {
+        "width_um": 0.5, "length_um": 5.0, "trim_width_um": 0.5, "taps": 2, "ladder": "RB",
+        "groups": {"RA": 2, "RB": 2}}),
 }
+MATRIX["primitive_tile"] = ("tile", {"cells": list(MATRIX)})
 
 
 def make(primitive, name, parameters):

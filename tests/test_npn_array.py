@@ -62,7 +62,7 @@ def test_aspect_limit_both_sides():
 
 
 # PLACEMENT
-@pytest.mark.parametrize("name", sorted(MATRIX))
+@pytest.mark.parametrize("name", sorted(name for name, (kind, _) in MATRIX.items() if kind == "npn_array"))
 def test_every_group_shares_the_centre(name):
     array = cell(name)
     rows, columns = array.grid()

@@ -1,0 +1,66 @@
+rppd interdigitated arrays: tap ratios against their drawn ratios
+
+* Drawn values from the kit model's own terms at res_typ and 27 C: 260 ohm per square,
+* the width plus 12 nm, and 35 ohm um of head resistance at each end.
+* They must follow pegref.cells, which tests/test_rppd_bench.py checks.
+.param rsh = 260
+.param unit = {rsh * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
+.param trim = {rsh * 10.5 / (3.86 + 0.012) + 2 * 35 / 3.86}
+.param ibias = 3u
+vdda vdda 0 {vdd}
+.csparam unit = {unit}
+.csparam trim = {trim}
+
+* BANDGAP ARRAY
+* Every group carries the same current, fed from VDDA, from its A end to ground, and the ladder from T15 to R2A.
+xbg r1a 0 0 rla 0 rba 0 rza 0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 rppd_bandgap
+i1 vdda r1a {ibias}
+iladder vdda t15 {ibias}
+irl vdda rla {ibias}
+irb vdda rba {ibias}
+irz vdda rza {ibias}
+
+* NARROWEST SEGMENT
+xnarrow raa 0 0 n0 n1 0 rppd_narrow
+ira vdda raa {ibias}
+inarrow vdda n1 {ibias}
+
+.control
+op
+
+* ladder taps and R2 over R1: the whole ladder is R2, so tap 15 is R2 over R1
+let ratio_error_pct = 0
+let worst_tap = 0
+let tap = 0
+while tap < 16
+  let drawn = (44 * unit + tap * trim) / (10 * unit)
+  let tap_error = 100 * abs(v(t$&tap) / v(r1a) / drawn - 1)
+  if tap_error > ratio_error_pct
+    let ratio_error_pct = tap_error
+    let worst_tap = tap
+  end
+  let tap = tap + 1
+end
+let r2_over_r1 = v(t15) / v(r1a)
+print ratio_error_pct
+print worst_tap
+print r2_over_r1
+
+* the other groups against R1, for the note
+let rl_error_pct = 100 * abs(v(rla) / v(r1a) / 1.8 - 1)
+let rb_error_pct = 100 * abs(v(rba) / v(r1a) / 3.0 - 1)
+let rz_error_pct = 100 * abs(v(rza) / v(r1a) / 1.2 - 1)
+print rl_error_pct
+print rb_error_pct
+print rz_error_pct
+
+* narrow array: both taps against group RA, the trim segment being one unit
+let narrow_ratio_error_pct = 100 * abs(v(n0) / v(raa) - 1)
+let tap_error = 100 * abs(v(n1) / v(raa) / 1.5 - 1)
+if tap_error > narrow_ratio_error_pct
+  let narrow_ratio_error_pct = tap_error
+end
+print narrow_ratio_error_pct
+.endc
+.end

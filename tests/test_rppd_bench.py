@@ -1,0 +1,116 @@
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from pegref.cells import cell
+from pegref.primitives.rppd_array import segment_ohm
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
+BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "primitives", "rppd.sp")
+
+
+def run_bench(folder, netlists=None):
+    """The bench on the schematic netlists at 27 C and res_typ, the way signoff frames a deck."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is needed to run the bench")
+    if netlists is None:
+        netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
+    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    title, *body = open(BENCH).read().splitlines()
+    body = [line + ("\nset numdgt=10" if line.strip() == ".control" else "") for line in body]
+    header = [title, f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"] + netlists
+    (folder / "run.sp").write_text("\n".join(header + body) + "\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M):
+        figures[name] = float(value)
+    return result, figures
+
+
+def resized(netlist, instance, **sizes):
+    """The netlist with one instance's w or l replaced."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.split()[:1] == [instance]:
+            for key, value in sizes.items():
+                line, count = re.subn(rf"\b{key}=\S+", f"{key}={value}u", line)
+                assert count == 1
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_deck_follows_the_drawn_cells():
+    deck = open(BENCH).read()
+    bandgap = cell("rppd_bandgap")
+    for width in (bandgap.width_um, bandgap.trim_width_um):
+        assert f"rsh * {bandgap.length_um} / ({width} + 0.012) + 2 * 35 / {width}" in deck
+    counts = bandgap.groups
+    assert f"({counts['R2']} * unit + tap * trim) / ({counts['R1']} * unit)" in deck
+    assert f"while tap < {bandgap.taps}" in deck
+    for group, port in (("RL", "rla"), ("RB", "rba"), ("RZ", "rza")):
+        assert f"v({port}) / v(r1a) / {counts[group] / counts['R1']} - 1" in deck
+    narrow = cell("rppd_narrow")
+    assert narrow.trim_width_um == narrow.width_um and narrow.taps == 2
+    assert narrow.groups == {"RA": 2, "RB": 2} and narrow.ladder == "RB"
+    assert "v(n1) / v(raa) / 1.5 - 1" in deck
+    assert re.search(r"^xbg r1a 0 0 rla 0 rba 0 rza 0$", deck, flags=re.M)
+    assert bandgap.ports()[:9] == ["R1A", "R1B", "R2A", "RLA", "RLB", "RBA", "RBB", "RZA", "RZB"]
+
+
+def test_schematic_ratio_agrees_with_the_drawn_formula(tmp_path):
+    """A second simulation of the drawn ratio: the kit model itself against pegref's formula."""
+    result, figures = run_bench(tmp_path)
+    assert result.returncode == 0, result.stderr
+    bandgap = cell("rppd_bandgap")
+    drawn = bandgap.tap_ohms()[-1] / bandgap.group_ohms()["R1"]
+    assert figures["r2_over_r1"] == pytest.approx(drawn, rel=1e-6)
+    assert figures["ratio_error_pct"] < 1e-4
+    assert figures["narrow_ratio_error_pct"] < 1e-4
+
+
+def test_longer_r1_gives_the_hand_calculated_error(tmp_path):
+    bandgap = cell("rppd_bandgap")
+    netlist = bandgap.netlist()
+    for index in range(bandgap.groups["R1"]):
+        netlist = resized(netlist, f"xrr1_{index}", l=10.605)
+    result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
+    assert result.returncode == 0, result.stderr
+    # every tap ratio falls by the same factor, the drawn R1 over the lengthened one; the heads do
+    # not grow, so it is a little under 1 %
+    hand = 100 * (1 - segment_ohm(1000, 10500) / segment_ohm(1000, 10605))
+    assert hand == pytest.approx(0.965, abs=0.001)
+    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
+
+
+def test_one_long_trim_segment_moves_only_the_taps_above_it(tmp_path):
+    bandgap = cell("rppd_bandgap")
+    netlist = resized(bandgap.netlist(), "xrtrim_14", l=11.55)
+    result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
+    assert result.returncode == 0, result.stderr
+    extra = segment_ohm(3860, 11550) - segment_ohm(3860, 10500)
+    hand = 100 * extra / bandgap.tap_ohms()[15]
+    assert figures["worst_tap"] == 15
+    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
+
+
+def test_narrow_error_is_reported_apart(tmp_path):
+    narrow = cell("rppd_narrow")
+    netlist = resized(narrow.netlist(), "xrra_0", l=5.5)
+    result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist(), netlist])
+    assert result.returncode == 0, result.stderr
+    unit, longer = segment_ohm(500, 5000), segment_ohm(500, 5500)
+    hand = 100 * (1 - 2 * unit / (unit + longer))
+    assert figures["narrow_ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
+    assert figures["ratio_error_pct"] < 1e-4
+
+
+def test_missing_cell_gives_no_figures(tmp_path):
+    result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist()])
+    assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
+    assert "narrow_ratio_error_pct" not in figures
