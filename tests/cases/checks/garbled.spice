@@ -1,0 +1,5 @@
+* a line that is no device
+.subckt small C1 E1 VSSA
+X0 VSSA VSSA VSSA VSSA npn13g2 nx=1
+?? VSSA VSSA
+.ends small
