@@ -39,9 +39,13 @@ all: $(GDS) $(NETLISTS) $(PINS)
 	@echo "built $(words $(CELLS)) cells: $(CELLS)"
 	@for file in $^; do echo "  $$file"; done
 
+# The kit's PCell library writes preprocessed modules under TMPDIR by fixed names and deletes them,
+# so KLayout runs side by side (make -j, signoff's faults) each get a folder of their own.
 $(BUILD)/gds/%.gds: $(SOURCES) scripts/draw_cell.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/draw_cell.py \
-		-rd root=. -rd spec='$(shell $(PYTHON) -m pegref.views --spec $*)' -rd out=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+		$(KLAYOUT) -zz -r scripts/draw_cell.py \
+		-rd root=. -rd spec='$(shell $(PYTHON) -m pegref.views --spec $*)' -rd out=$@; \
+		status=$$?; rm -rf $$scratch; exit $$status
 
 $(BUILD)/netlist/%.spice $(BUILD)/pins/%.json: $(SOURCES)
 	$(PYTHON) -m pegref.views --build $(BUILD) $*

@@ -70,6 +70,17 @@ Results
 
 From ``signoff run signoff/primitives.toml`` on this tree, bench ``benches/primitives/rppd.sp``, on the extracted netlists. The bench drives 3 uA through R1 and through the ladder from T15 to R2A, and prints as ``ratio_error_pct`` the worst of the 16 tap ratios against their drawn ratios. Tap 15 is the whole ladder, so R2 over R1 is among them.
 
-RESULTS_TABLE
+===========================  ================  ================  ================  ======================
+figure                       typical, 27 C     slow_cold, -40 C  fast_hot, 125 C   40 samples at typical
+===========================  ================  ================  ================  ======================
+``ratio_error_pct``          4.9e-5 %          9.5e-5 %          6.7e-5 %          0.017 to 0.371 %
+``r2_over_r1``               4.792             4.792             4.792             4.776 to 4.809
+``rl_error_pct``             1.0e-5 %          1.1e-5 %          9.4e-6 %          0.015 to 0.392 %
+``rb_error_pct``             2.6e-5 %          2.8e-5 %          2.4e-5 %          0.017 to 0.440 %
+``rz_error_pct``             2.6e-6 %          2.8e-6 %          2.4e-6 %          0.005 to 0.598 %
+``narrow_ratio_error_pct``   1.2e-6 %          1.3e-6 %          1.1e-6 %          0.22 to 2.87 %
+===========================  ================  ================  ================  ======================
+
+Only ``ratio_error_pct`` of the bandgap's array is judged. rppd_ratio met 9.5e-5 % against its limit of 0.1 % (margin 0.0999 %), and rppd_ratio_mismatch met 0.371 % at its worst sample against 1.0 % (margin 0.63 %). The other figures are printed for this note. The corners move the tap ratios by less than 1e-4 %, as expected with the heads' share equal in unit and trim segments. Under mismatch the narrow array, with two segments of 2.5 um2 a group against ten and more of 10.5 um2 in the bandgap's, spreads about six times wider (sigma 0.66 % against 0.10 %), and its worst sample (2.87 %) would not meet the 1 % of rppd_ratio_mismatch.
 
 The fault ``resistor_spacing_cut`` draws the segments 0.15 um apart and must fail drc.

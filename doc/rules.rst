@@ -1,9 +1,9 @@
 Own rule and matching measurements
 ==================================
 
-``pegref.checks.rules`` measures one cell's GDS against its pin list and its extracted netlist, and prints the four figures of the rule and matching rows. Signoff runs it as the ``command`` bench ``rules``, which sets ``$SIGNOFF_NETLIST`` to the extracted netlist of the bench's cell::
+``pegref.checks.rules`` measures one cell's GDS against its pin list and its extracted netlist, and prints the four figures of the rule and matching rows. Signoff runs it on ``primitive_tile`` as the ``command`` bench ``rules``, which sets ``$SIGNOFF_NETLIST`` to the extracted netlist of the bench's cell::
 
-    python3 -m pegref.checks.rules --gds build/gds/CELL.gds --pins build/pins/CELL.json [--netlist FILE]
+    .venv/bin/python -m pegref.checks.rules --gds build/gds/CELL.gds --pins build/pins/CELL.json [--netlist FILE]
 
 ``--netlist`` takes the place of ``$SIGNOFF_NETLIST`` for tests and hand runs. Every figure is printed as ``name = value`` on standard output, and the details behind each (worst location, the tightest space of every rule, each missing dummy and each ring with a gap) go to standard error, which signoff keeps in the run's log.
 
@@ -109,16 +109,21 @@ ntap   Activ and nSD inside NWell, outside pSD
 
 ``ring_gaps`` counts the merged pieces of the annulus less the covered part, summed over the rings. A ring cut once reads 1, a ring with nothing drawn reads 1, and a ring drawn narrower than recorded reads 1 (the outer strip). We do not look at contacts, the ring's net, or whether the ring touches anything inside it.
 
-Results on the npn arrays
--------------------------
+Results
+-------
 
-Run on ``build/`` after ``make``, with the netlists from ``signoff extract signoff/primitives.toml npn_m4n24 npn_m1n8``:
+Run on ``build/`` after ``make``, with the netlists from ``signoff extract signoff/primitives.toml``. The tile's row is the one that ``signoff run signoff/primitives.toml`` judged, with the same figures.
 
-=============  =============  ====================  ===============  =========
-cell           lu_b_worst_um  wide_space_margin_um  missing_dummies  ring_gaps
-=============  =============  ====================  ===============  =========
-``npn_m4n24``  2.1000         0.0150                0                0
-``npn_m1n8``   2.1000         0.0150                0                0
-=============  =============  ====================  ===============  =========
+==================  =============  ====================  ===============  =========
+cell                lu_b_worst_um  wide_space_margin_um  missing_dummies  ring_gaps
+==================  =============  ====================  ===============  =========
+``npn_m4n24``       2.1000         0.0150                0                0
+``npn_m1n8``        2.1000         0.0150                0                0
+``primitive_tile``  2.1000         0.0150                0                0
+==================  =============  ====================  ===============  =========
 
-The LU.b worst lies on the lower edge of a PCell's collector active, 2.1 um from the shared p+ ring above it. The tightest wide-line space is inside the kit's npn13G2 PCell: its 0.7 um wide emitter Metal1 lies 0.235 um above its own base strip, over a run of 0.7 um. The kit's M1.e, with its 1 um run, would not look at that space, but ours does. The Metal2 emitter plates are wide and have nothing within 1.24 um.
+Margins against the rows: 17.9 um under the 20 um of latchup_distance, and 0.015 um over the 0 of wide_metal_space. The tile holds 70 dummies (62 npn13G2 and 8 rppd) and 4 rings.
+
+The LU.b worst lies on the lower edge of a PCell's collector active, 2.1 um from the shared p+ ring above it. The tightest wide-line space is inside the kit's npn13G2 PCell: its 0.7 um wide emitter Metal1 lies 0.235 um above its own base strip, over a run of 0.7 um. The kit's M1.e, with its 1 um run, would not look at that space, but ours does. In the tile the tightest Metal2 space is 0.6 um between the rppd arrays' channel tracks (rule 0.24 um), and the npn arrays' Metal2 emitter plates have nothing within 1.24 um.
+
+The rppd arrays alone hold no N+ active, so the command refuses them (LU.b would measure nothing) and they are measured only inside the tile. As a probe we erased the PolyRes body of one rppd dummy in a copy of the tile's GDS, and ``missing_dummies`` read 1.

@@ -4,6 +4,7 @@ import os
 import pathlib
 import subprocess
 import sys
+import tempfile
 
 from pegref.cells import MATRIX, cell, make
 
@@ -28,10 +29,13 @@ def write_gds(primitive_kind, name, parameters, build="build", klayout="klayout"
     environment = dict(os.environ)
     pdk_root = environment.setdefault("PDK_ROOT", "/opt/pdk")
     environment["KLAYOUT_PATH"] = f"{pdk_root}/ihp-sg13g2/libs.tech/klayout"
-    result = subprocess.run(
-        [klayout, "-zz", "-r", str(ROOT / "scripts" / "draw_cell.py"),
-         "-rd", f"root={ROOT}", "-rd", f"spec={spec}", "-rd", f"out={out}"],
-        env=environment, capture_output=True, text=True)
+    # the kit's PCell library keeps scratch modules in TMPDIR under fixed names
+    with tempfile.TemporaryDirectory() as scratch:
+        environment["TMPDIR"] = scratch
+        result = subprocess.run(
+            [klayout, "-zz", "-r", str(ROOT / "scripts" / "draw_cell.py"),
+             "-rd", f"root={ROOT}", "-rd", f"spec={spec}", "-rd", f"out={out}"],
+            env=environment, capture_output=True, text=True)
     if result.returncode != 0 or not out.is_file():
         raise RuntimeError(f"klayout failed to draw {name}:\n{result.stdout}{result.stderr}")
     return out
