@@ -3,7 +3,7 @@ Design review table
 
 This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review and the findings of the review of the bias tree and controller change (G1 and G2). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
-Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the bench ``benches/primitives/npn.sp``, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, which has no bench yet.
+Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches ``benches/primitives/npn.sp``, ``benches/primitives/rppd.sp`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, which has no bench yet.
 
 First review
 ------------
@@ -56,7 +56,7 @@ First review
      - Resistance extraction on cells without MOS can fail, and a failing pex would fail both rppd rows on every landing.
      - medium
      - Cells with no MOS keep parasitics = "c", and the rppd strap resistance is a hand calculation in the primitive's tests.
-     - Both npn cells keep "c", and pex passed for both in the primitives run. The rppd rows and the strap calculation come in step 2, pending.
+     - Every primitive cell keeps "c", and pex passed for all five (both npn arrays, both rppd arrays and ``primitive_tile``) in the primitives run. rppd_ratio and rppd_ratio_mismatch passed there on the extracted bandgap array. The wire resistance that "c" leaves out is added up by hand in ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.044 % on a tap ratio at the high metal corner (``doc/rppd_array.rst``).
    * - F9
      - The first plan's CI load was about 240 core-minutes, at least 120 minutes on two cores.
      - high
@@ -122,3 +122,38 @@ The review of the bias tree and controller change read the requirements and the 
      - medium
      - The lock is copied, the three rows are listed under bandgap keys, ``bias_tree_core`` is a cell of the bandgap configuration with no layout yet and a pending row, and the two own keys are dropped. The bias tree's rule of a capacitor at one tenth became the fault bias_compensation_shrunk, which must fail spec:bias_phase_margin.
      - The bandgap run ends SIGNOFF OPEN, with each of the three rows failing for want of its bench under its pending row and no pending row without a failure, and ``signoff lock`` passes. The fault comes with the bias tree in step 7, pending.
+
+Findings while building the rppd array and the own checks
+---------------------------------------------------------
+
+These came up in step 2, from runs on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - signoff builds its faults side by side. The kit's PCell library writes preprocessed modules into TMPDIR under fixed names and deletes them, so two KLayout runs at once can lose each other's file. One primitives run failed the fault dummy_removed this way, with a FileNotFoundError for ``rfnmos_code.py`` and "SG13_dev library is not loaded".
+     - high
+     - Every KLayout run that make or ``pegref.views`` starts gets a TMPDIR of its own.
+     - The faults check of the primitives run, which built its four faults at once and caught all four.
+   * - P2
+     - The rppd PCell draws 0.5 um without a word for a width or length under 0.5 um, and shapes off the 5 nm grid for an off-grid size. Single PCells at w = 0.495 um failed Sal.c and at w = 0.501 um the grid checks, and l = 0.495 um came out 0.5 um long.
+     - medium
+     - ``rppd_array`` refuses such sizes before anything is written.
+     - The refusal tests in ``tests/test_rppd_array.py``, with cases just past and just at each limit.
+   * - P3
+     - The "c" extraction carries no wire resistance. Interleaving spreads the ten R1 segments over the whole 220 um row, so their Metal2 links are the longest per ohm, and the trim segments carry almost no wire.
+     - low
+     - 2 um Metal2 tracks, one per group in each channel, and the south channel in the reverse order of the north one, so every unit's stubs add up to the same length.
+     - ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.044 % on a tap ratio at the high metal corner, against 0.1 % for rppd_ratio.
+   * - P4
+     - In a run of the kit's DRC deck (table metal1) on two 1 um wide Metal1 bars 0.2 um apart over 3 um, M1.e was not flagged, while a 1 um bar beside a 0.2 um line at the same space was.
+     - medium
+     - The own wide-line measurement uses KLayout's edge separation check, which has no shielding, and applies 0.22 um beside Metal1 wider than 0.3 um at any run.
+     - ``tests/test_checks.py`` (two wide lines 5 nm under and at each rule) and wide_metal_space on ``primitive_tile``. The kit deck itself is not changed.

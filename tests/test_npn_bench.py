@@ -1,42 +1,19 @@
 import math
 import os
-import re
-import shutil
-import subprocess
 
 import pytest
+from benchrun import MODELS, run_deck
 
 from pegref.cells import cell
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "primitives", "npn.sp")
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
 
 def run_bench(folder, hbt="hbt_typ", cells=("npn_m4n24", "npn_m1n8")):
-    """The bench on the schematic netlists at 27 C, the way signoff frames a deck."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is needed to run the bench")
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    title, *body = open(BENCH).read().splitlines()
-    # print full precision, as signoff's runs do, so the hand comparison can be tight
-    body = [line + ("\nset numdgt=10" if line.strip() == ".control" else "") for line in body]
-    header = [
-        title,
-        f".lib {MODELS}/cornerHBT.lib {hbt}",
-        ".option seed=7",
-        ".temp 27",
-        ".param vdd=3.3",
-    ] + [cell(name).netlist() for name in cells]
-    (folder / "run.sp").write_text("\n".join(header + body) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M):
-        figures.setdefault(name, []).append(float(value))
-    return result, figures
+    """The bench on the schematic netlists at 27 C."""
+    header = [f".lib {MODELS}/cornerHBT.lib {hbt}", ".option seed=7", ".temp 27", ".param vdd=3.3"]
+    return run_deck(folder, BENCH, header, [cell(name).netlist() for name in cells])
 
 
 def test_ratio_agrees_with_hand_calculation(tmp_path):

@@ -1,36 +1,23 @@
 import os
 import re
-import shutil
-import subprocess
 
 import pytest
+from benchrun import MODELS, run_deck
 
 from pegref.cells import cell
 from pegref.primitives.rppd_array import segment_ohm
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "primitives", "rppd.sp")
 
 
 def run_bench(folder, netlists=None):
-    """The bench on the schematic netlists at 27 C and res_typ, the way signoff frames a deck."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is needed to run the bench")
+    """The bench on the schematic netlists at 27 C and res_typ, each figure's single value."""
     if netlists is None:
         netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
-    shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    title, *body = open(BENCH).read().splitlines()
-    body = [line + ("\nset numdgt=10" if line.strip() == ".control" else "") for line in body]
-    header = [title, f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"] + netlists
-    (folder / "run.sp").write_text("\n".join(header + body) + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M):
-        figures[name] = float(value)
-    return result, figures
+    header = [f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"]
+    result, figures = run_deck(folder, BENCH, header, netlists)
+    assert all(len(values) == 1 for values in figures.values())
+    return result, {name: values[0] for name, values in figures.items()}
 
 
 def resized(netlist, instance, **sizes):

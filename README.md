@@ -6,14 +6,17 @@ Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and i
 
 ## Status
 
-The npn13G2 array is drawn at the plan's two points and signed off through DRC, LVS, extraction and both of its specification rows. Everything else is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+The npn13G2 array and the rppd array are drawn at the plan's points and, with `primitive_tile`, pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. Their specification rows and the project's own rule and matching rows pass there, and four faults are caught. The run ends OPEN, not signed off, because the mirror, pair and decap rows have no cell yet. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 | cell | what it is |
 |---|---|
 | `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies |
 | `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies |
+| `rppd_bandgap` | the bandgap's resistors: R1, the ladder R2 with 16 taps, RL, RB and RZ interleaved in one row of 1 x 10.5 um segments |
+| `rppd_narrow` | the narrowest legal segment (0.5 um) in a small array of two groups and two taps |
+| `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
-See `doc/npn_array.rst` for the array, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them, whose decks are in `benches/studies/`.
+See `doc/npn_array.rst` and `doc/rppd_array.rst` for the arrays, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them, whose decks are in `benches/studies/`.
 
 ## Use
 
@@ -24,7 +27,7 @@ make          # the venv, then every layout, netlist and pin list into build/, a
 make check    # the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
 ```
 
-The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
+The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout, numpy and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
 
 ## Tools
 
@@ -36,7 +39,7 @@ The first `make` creates `.venv` and installs the Python packages that `pyprojec
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python 3.11 with its venv module | the library, and the `.venv` that make creates |
-| pytest, klayout (Python packages) | the unit tests, installed into `.venv` by make |
+| pytest, klayout, numpy (Python packages) | the unit tests and the own checks, installed into `.venv` by make |
 | GNU make, rsync | the build and the lock copy |
 
 Only a `SIGNOFF PASS` line from `signoff run` is a sign-off. OPEN means that everything that failed is on the pending list, so an OPEN cell is not signed off.
@@ -47,7 +50,9 @@ The lab document that the specification started from ("How to Design Bandgap Cir
 
 | path | holds |
 |---|---|
-| `pegref/primitives/` | one module for each primitive |
+| `pegref/primitives/` | one module for each primitive, and `centroid.py`, the group assignment they share |
+| `pegref/checks/` | the own rule and matching measurements, run by signoff as the `rules` bench |
+| `pegref/tile.py` | `primitive_tile`, every matrix cell side by side |
 | `pegref/cells.py` | the cells of the matrix and their parameters |
 | `pegref/views.py` | netlist and pin list writer, and the call that draws a cell in KLayout |
 | `scripts/` | the KLayout entry point |
