@@ -101,3 +101,33 @@ def test_missing_cell_gives_no_figures(tmp_path):
     result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist()])
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
     assert "narrow_ratio_error_pct" not in figures
+
+
+def test_first_long_trim_segment_is_worst_at_the_lowest_tap_above_it(tmp_path):
+    bandgap = cell("rppd_bandgap")
+    netlist = resized(bandgap.netlist(), "xrtrim_0", l=11.55)
+    result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
+    assert result.returncode == 0, result.stderr
+    extra = segment_ohm(3860, 11550) - segment_ohm(3860, 10500)
+    hand = 100 * extra / bandgap.tap_ohms()[1]
+    assert figures["worst_tap"] == 1
+    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
+
+
+@pytest.mark.parametrize("instance, worst", [("xrtrim_0", "T1"), ("xrrb_0", "T0")])
+def test_narrow_worst_is_picked_in_either_order(tmp_path, instance, worst):
+    netlist = resized(cell("rppd_narrow").netlist(), instance, l=5.5)
+    result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist(), netlist])
+    assert result.returncode == 0, result.stderr
+    unit = segment_ohm(500, 5000)
+    extra = segment_ohm(500, 5500) - unit
+    errors = {"T0": 0.0 if instance == "xrtrim_0" else 100 * extra / (2 * unit),
+              "T1": 100 * extra / (3 * unit)}
+    assert max(errors, key=errors.get) == worst
+    assert figures["narrow_ratio_error_pct"] == pytest.approx(errors[worst], abs=2e-4)
+
+
+def test_garbled_cell_gives_no_figures(tmp_path):
+    netlist = cell("rppd_narrow").netlist().replace(" T0 T1 VSSA", " T0 VSSA", 1)
+    result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist(), netlist])
+    assert "narrow_ratio_error_pct" not in figures
