@@ -60,7 +60,7 @@ A set that cannot be drawn raises ``RppdArrayError`` before any file is written:
 - a width or length below 0.5 um, where the PCell silently draws 0.5 um, above 1 mm, or off the 5 nm grid, where the PCell draws shapes off grid;
 - fewer than two taps, or a tap count that is not a whole number;
 - a group count below 1, an odd group count, or more than one odd count (no interleaving fits);
-- a ladder that is not one of the groups, a group name that is not an upper-case identifier or that clashes with a tap or VSSA;
+- a ladder that is not one of the groups, a group name that is not an upper-case identifier or that reads like a tap, and groups whose nets repeat (a group VSS would end on VSSA);
 - fewer than one or more than four dummies at each end.
 
 We drew single PCells and ran the kit's DRC deck through signoff on each. Widths of 0.5, 0.505, 0.51, 0.555, 0.8, 3.86, 5.2, 5.5, 10 and 20 um and lengths of 0.5 and 0.505 um were clean. A width of 0.495 um failed Sal.c, 0.501 um failed the 5 nm grid checks, and a length of 0.495 um was drawn as 0.5 um. Three 1 x 10 um segments at spacings of 0.3, 0.82 and 1.0 um were clean, 0.5 and 0.8 um failed pSD.b, EXTB.b, EXTB.c or Sal.b, and 0.15 um failed Gat.b.

@@ -9,9 +9,9 @@ import klayout.db as db
 import pytest
 
 from pegref.checks import latchup, matching, netlist, wide_space
-from pegref.checks.layout import (
-    ACTIV, EMWIND, METAL1, METAL2, METAL3, METAL4, METAL5, NSD, NSD_BLOCK, NWELL, POLYRES, PSD, TOPMETAL2,
-    CheckError, load)
+from pegref.checks.layout import CheckError, load
+from pegref.kit import (
+    ACTIV, EMWIND, METAL1, METAL2, METAL3, METAL4, METAL5, NSD, NSD_BLOCK, NWELL, POLYRES, PSD, TOPMETAL2)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "checks"

@@ -75,14 +75,16 @@ def test_longer_r1_gives_the_hand_calculated_error(tmp_path):
     assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
 
 
-def test_one_long_trim_segment_moves_only_the_taps_above_it(tmp_path):
+@pytest.mark.parametrize("instance, worst", [("xrtrim_14", 15), ("xrtrim_0", 1)])
+def test_one_long_trim_segment_is_worst_at_the_lowest_tap_above_it(tmp_path, instance, worst):
+    """The error shrinks up the ladder from the segment, so the worst is picked at either end of the loop."""
     bandgap = cell("rppd_bandgap")
-    netlist = resized(bandgap.netlist(), "xrtrim_14", l=11.55)
+    netlist = resized(bandgap.netlist(), instance, l=11.55)
     result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
     assert result.returncode == 0, result.stderr
     extra = segment_ohm(3860, 11550) - segment_ohm(3860, 10500)
-    hand = 100 * extra / bandgap.tap_ohms()[15]
-    assert figures["worst_tap"] == 15
+    hand = 100 * extra / bandgap.tap_ohms()[worst]
+    assert figures["worst_tap"] == worst
     assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
 
 
@@ -101,17 +103,6 @@ def test_missing_cell_gives_no_figures(tmp_path):
     result, figures = run_bench(tmp_path, [cell("rppd_bandgap").netlist()])
     assert result.returncode != 0 or "error" in (result.stdout + result.stderr).lower()
     assert "narrow_ratio_error_pct" not in figures
-
-
-def test_first_long_trim_segment_is_worst_at_the_lowest_tap_above_it(tmp_path):
-    bandgap = cell("rppd_bandgap")
-    netlist = resized(bandgap.netlist(), "xrtrim_0", l=11.55)
-    result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
-    assert result.returncode == 0, result.stderr
-    extra = segment_ohm(3860, 11550) - segment_ohm(3860, 10500)
-    hand = 100 * extra / bandgap.tap_ohms()[1]
-    assert figures["worst_tap"] == 1
-    assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)
 
 
 @pytest.mark.parametrize("instance, worst", [("xrtrim_0", "T1"), ("xrrb_0", "T0")])

@@ -4,8 +4,8 @@ from dataclasses import dataclass
 import klayout.db as db
 import numpy as np
 
-from pegref.checks.layout import (
-    ACTIV, DIGISUB, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, CheckError, region, to_dbu)
+from pegref.checks.layout import CheckError, region, to_dbu
+from pegref.kit import ACTIV, DIGISUB, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK
 
 TOLERANCE_DBU = 1.0  # the reported distance is at most this far below the true worst
 CHUNK = 1 << 21  # point and segment pairs evaluated at once

@@ -2,26 +2,6 @@ import pathlib
 
 import klayout.db as db
 
-from pegref import kit
-
-# LAYERS (GDS layer, datatype) beyond those in pegref.kit
-NSD_BLOCK = (7, 21)
-PWELL_BLOCK = (46, 21)
-DIGISUB = (60, 0)
-EMWIND = (33, 0)
-METAL5 = (67, 0)
-TOPMETAL2 = (134, 0)
-POLYRES = (128, 0)
-
-ACTIV = kit.ACTIV
-PSD = kit.PSD
-NSD = kit.NSD
-NWELL = kit.NWELL
-METAL1 = kit.METAL1
-METAL2 = kit.METAL2
-METAL3 = kit.METAL3
-METAL4 = kit.METAL4
-
 
 class CheckError(RuntimeError):
     """An input that the measurement cannot use."""

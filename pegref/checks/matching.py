@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from pegref.checks.layout import ACTIV, EMWIND, METAL1, NSD, NWELL, POLYRES, PSD, CheckError, region, to_dbu
+from pegref.checks.layout import CheckError, region, to_dbu
+from pegref.kit import ACTIV, EMWIND, METAL1, NSD, NWELL, POLYRES, PSD
 
 BODY_LAYERS = {"npn13g2": EMWIND, "rppd": POLYRES}  # the layer under a device's centre
 RING_KINDS = ("ptap", "ntap")

@@ -2,7 +2,8 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from pegref.checks.layout import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2, CheckError, region, to_dbu
+from pegref.checks.layout import CheckError, region, to_dbu
+from pegref.kit import METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2
 
 SEARCH_UM = 1.0  # spaces are looked for up to the rule plus this; a wide line with none reads this margin
 

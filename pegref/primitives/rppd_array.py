@@ -113,10 +113,16 @@ class RppdArray:
         for group in self.groups:
             if not (isinstance(group, str) and group.isidentifier() and group.isupper()):
                 raise RppdArrayError(f"group name {group!r} must be an upper-case identifier")
-            if group in ("VSSA", "T") or (group.startswith("T") and group[1:].isdigit()):
-                raise RppdArrayError(f"group name {group!r} clashes with a port")
+            if group.startswith("T") and group[1:].isdigit():
+                raise RppdArrayError(f"group name {group!r} reads like a tap")
         if self.ladder not in self.groups:
             raise RppdArrayError(f"ladder group {self.ladder!r} is not one of {', '.join(self.groups)}")
+        nets = ["VSSA"] + [f"T{tap}" for tap in range(self.taps)]
+        for group in self.groups:
+            nets += self.chain_nodes(group)[:-1] + ([] if group == self.ladder else [f"{group}B"])
+        repeated = sorted({net for net in nets if nets.count(net) > 1})
+        if repeated:
+            raise RppdArrayError(f"groups {', '.join(self.groups)} give net {repeated[0]} twice, which shorts them")
         try:
             order = interleave(self.groups)
         except CentroidError as error:
@@ -325,8 +331,10 @@ class RppdArray:
         def track(side, name):
             return self.track_span(side, tracks[side][name])
 
+        wires, stubs = self.links()
+
         # STUBS AND THEIR VIAS
-        for segment, side, name in self.links()[1]:
+        for segment, side, name in stubs:
             bottom, top = track(side, name)
             x1, x2 = segment.pad
             if side == "north":
@@ -338,7 +346,7 @@ class RppdArray:
 
         # TRACKS AND PORTS
         left_edge, bottom_edge, right_edge, top_edge = self.port_edges()
-        for net, side, name, x1, x2 in self.links()[0]:
+        for net, side, name, x1, x2 in wires:
             bottom, top = track(side, name)
             boxes.append((kit.METAL2, (x1, bottom, x2, top)))
             if x1 == left_edge or x2 == right_edge:
