@@ -23,20 +23,25 @@ CELLS := $(shell $(PYTHON) -m pegref.views --list)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(PYTHON) -m pegref.views --list failed, so the cells are unknown)
 endif
+BLOCKS := $(shell $(PYTHON) -m pegref.views --blocks)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(PYTHON) -m pegref.views --blocks failed, so the blocks are unknown)
+endif
 endif
 
-SOURCES := $(wildcard pegref/*.py pegref/*/*.py)
+SOURCES := $(wildcard pegref/*.py pegref/*/*.py pegref/*/*/*.py)
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PINS := $(CELLS:%=$(BUILD)/pins/%.json)
+BLOCK_NETLISTS := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := primitives bandgap
 
 export PDK_ROOT
 
 .PHONY: all check test signoff $(CONFIGS:%=signoff-%) clean
 
-all: $(GDS) $(NETLISTS) $(PINS)
-	@echo "built $(words $(CELLS)) cells: $(CELLS)"
+all: $(GDS) $(NETLISTS) $(PINS) $(BLOCK_NETLISTS)
+	@echo "built $(words $(CELLS)) cells: $(CELLS), and the netlists of $(BLOCKS)"
 	@for file in $^; do echo "  $$file"; done
 
 # Each GDS depends on the modules its primitive imports (written by pegref.views --deps), so a fault
@@ -60,6 +65,10 @@ $(BUILD)/gds/%.gds: scripts/draw_cell.py
 		status=$$?; rm -rf $$scratch; exit $$status
 
 $(BUILD)/netlist/%.spice $(BUILD)/pins/%.json: $(SOURCES)
+	$(PYTHON) -m pegref.views --build $(BUILD) $*
+
+# blocks: netlist only, until their layout is drawn
+$(BLOCK_NETLISTS): $(BUILD)/netlist/%.spice: $(SOURCES)
 	$(PYTHON) -m pegref.views --build $(BUILD) $*
 
 # the two configurations run at the same time

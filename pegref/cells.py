@@ -1,3 +1,4 @@
+from pegref.blocks.bandgap.parameters import CELLS as BANDGAP
 from pegref.primitives.cmim_decap import CmimDecap
 from pegref.primitives.mos_mirror import MosMirror
 from pegref.primitives.mos_pair import MosPair
@@ -30,24 +31,16 @@ PASS_TREE_PORTS = [f"T{tap}" for tap in range(16)] + ["VREF"] + [
     f"S{level}{suffix}" for level in range(4) for suffix in ("", "B")]
 
 MATRIX = {
-    "npn_m4n24": ("npn_array", {"units": 4, "ratio": 24, "second_unit": True}),
+    "npn_m4n24": BANDGAP["npn_m4n24"],
     "npn_m1n8": ("npn_array", {"units": 1, "ratio": 8}),
-    "rppd_bandgap": ("rppd_array", {
-        "width_um": 1.0, "length_um": 10.5, "trim_width_um": 3.86, "taps": 16, "ladder": "R2",
-        "groups": {"R1": 10, "R2": 44, "RL": 18, "RB": 30, "RZ": 12}}),
+    "rppd_bandgap": BANDGAP["rppd_bandgap"],
     "rppd_narrow": ("rppd_array", {
         "width_um": 0.5, "length_um": 5.0, "trim_width_um": 0.5, "taps": 2, "ladder": "RB",
         "groups": {"RA": 2, "RB": 2}}),
-    "mirror_bg_pmos": ("mos_mirror", {
-        "device": "pmos", "w_um": 4.0, "l_um": 8.0, "units": 2, "reference": "MP1", "gate": "BUS",
-        "outputs": {"MP2": 1, "MP3": 1, "MPI": 1}}),
-    "mirror_bm_pmos": ("mos_mirror", {
-        "device": "pmos", "w_um": 4.0, "l_um": 8.0, "units": 2, "reference": "PD", "outputs": {"PO": 1}}),
-    "mirror_load_pmos": ("mos_mirror", {
-        "device": "pmos", "w_um": 4.0, "l_um": 8.0, "units": 2, "reference": "LD", "outputs": {"LO": 1}}),
-    "mirror_bias_nmos": ("mos_mirror", {
-        "device": "nmos", "w_um": 4.0, "l_um": 10.0, "units": 2, "rows": 2, "reference": "BN",
-        "outputs": {"BM": 4, "TAIL": 2, "SINK": 2}, "sources": {"BM": "BMS"}}),
+    "mirror_bg_pmos": BANDGAP["mirror_bg_pmos"],
+    "mirror_bm_pmos": BANDGAP["mirror_bm_pmos"],
+    "mirror_load_pmos": BANDGAP["mirror_load_pmos"],
+    "mirror_bias_nmos": BANDGAP["mirror_bias_nmos"],
     "mirror_ptat_nmos": ("mos_mirror", {
         "device": "nmos", "w_um": 4.0, "l_um": 10.0, "units": 2, "reference": "PN",
         "outputs": {"IP0": 1, "IP1": 1, "IP2": 1, "IP3": 1}}),
@@ -56,12 +49,13 @@ MATRIX = {
         "outputs": {"IC0": 1, "IC1": 1, "IC2": 1, "IC3": 1}}),
     "mirror_k4": ("mos_mirror", {
         "device": "nmos", "w_um": 4.0, "l_um": 10.0, "units": 2, "reference": "KD", "outputs": {"KO": 4}}),
-    "pass_tree": ("mos_mirror", {
-        "device": "pmos", "w_um": 1.0, "l_um": 0.4, "well": "NW",
-        "switches": pass_tree_switches(16), "switch_ports": PASS_TREE_PORTS}),
-    "pair_bg": ("mos_pair", {"w_um": 5.0, "l_um": 5.0, "ng": 2, "units": 2}),
+    "pass_tree": BANDGAP["pass_tree"],
+    "switch_pmos": BANDGAP["switch_pmos"],
+    "switch_nmos": BANDGAP["switch_nmos"],
+    "switch_weak_pmos": BANDGAP["switch_weak_pmos"],
+    "pair_bg": BANDGAP["pair_bg"],
     "pair_min": ("mos_pair", {"w_um": 0.3, "l_um": 0.45, "units": 1}),
-    "cmim_miller": ("cmim_decap", {"width_um": 30.0, "length_um": 30.0, "target_pf": 5.4}),
+    "cmim_miller": BANDGAP["cmim_miller"],
     "cmim_bias": ("cmim_decap", {"width_um": 20.0, "length_um": 20.0, "rows": 1, "columns": 1}),
     "cmim_large": ("cmim_decap", {"width_um": 40.0, "length_um": 40.0, "rows": 3, "columns": 3}),
 }

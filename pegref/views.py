@@ -7,9 +7,13 @@ import subprocess
 import sys
 import tempfile
 
+from pegref.blocks.bandgap.netlist import block as bandgap_block
 from pegref.cells import MATRIX, PRIMITIVES, cell, make
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Blocks have a netlist of their own but no layout yet, so they stay out of the GDS and the tile.
+BLOCKS = {"bandgap": bandgap_block, "bandgap_core": bandgap_block}
 
 
 def module_files(module, seen=None):
@@ -53,6 +57,14 @@ def write_views(primitive, build="build"):
     return netlist, pins
 
 
+def write_block(name, build="build"):
+    netlist = pathlib.Path(build) / "netlist" / f"{name}.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    text = BLOCKS[name](name).netlist()
+    netlist.write_text(f"* {name}: written by pegref.views from the block's netlist code\n" + text)
+    return netlist
+
+
 def write_gds(primitive_kind, name, parameters, build="build", klayout="klayout"):
     """Draw the cell in KLayout, which loads the kit's PCells."""
     out = pathlib.Path(build) / "gds" / f"{name}.gds"
@@ -86,11 +98,15 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     parser.add_argument("--build", default="build")
     parser.add_argument("--list", action="store_true", help="print the cell names and stop")
+    parser.add_argument("--blocks", action="store_true", help="print the block names and stop")
     parser.add_argument("--spec", action="store_true", help="print a cell's primitive and parameters as JSON")
     parser.add_argument("--deps", action="store_true", help="print make prerequisites of every cell's GDS")
     args = parser.parse_args(argv)
     if args.list:
         print(" ".join(MATRIX))
+        return 0
+    if args.blocks:
+        print(" ".join(BLOCKS))
         return 0
     if args.deps:
         for name in MATRIX:
@@ -101,7 +117,10 @@ def main(argv=None):
             primitive, parameters = MATRIX[name]
             print(json.dumps({"primitive": primitive, "name": name, "parameters": parameters}))
         return 0
-    for name in args.cells or MATRIX:
+    for name in args.cells or [*MATRIX, *BLOCKS]:
+        if name in BLOCKS:
+            print(f"wrote {write_block(name, args.build)}")
+            continue
         for path in write_views(cell(name), args.build):
             print(f"wrote {path}")
     return 0
