@@ -40,9 +40,14 @@ mirror_ptat_nmos     nmos    4 x 10      2      PN, IP0 to IP3 (K = 1)      2 x 
 mirror_const_nmos    nmos    4 x 10      2      CN, IC0 to IC3 (K = 1)      2 x 5  18       85.6 x 34.9
 mirror_k4            nmos    4 x 10      2      KD, KO 4                    2 x 5  18       83.8 x 31.3
 pass_tree            pmos    1 x 0.4     1      30 switches                 5 x 6  26       45.3 x 63.4
+switch_pmos          pmos    4 x 8       1      10 switches                 2 x 5  18       78.3 x 38.5
+trim_pmos            pmos    4 x 8       1      8 switches                  2 x 4  16       72.1 x 42.7
+switch_nmos          nmos    4 x 10      1      8 switches                  2 x 4  16       75.6 x 36.1
+trim_nmos            nmos    4 x 10      1      8 switches                  2 x 4  16       79.2 x 38.5
+switch_weak_pmos     pmos    0.3 x 10    1      10 switches                 2 x 5  18       95.3 x 26.1
 ===================  ======  ==========  =====  ==========================  =====  =======  ============
 
-Every unit has ng = 1. These are first sizes, which the bandgap sizing will redraw. We chose them with short ngspice runs of the kit models (cornerMOShv.lib, mos_tt and mos_tt_mismatch) on the written netlists, at the unit currents of the plan: 3 uA per upper-bus group, 0.9 uA in BN and KD, 5 uA per PTAT output and 10 uA per constant output.
+Every unit has ng = 1. The bandgap's cells (mirror_bg_pmos, mirror_bm_pmos, mirror_load_pmos, mirror_bias_nmos, the pass tree and the five switch cells) take their parameters from ``pegref/blocks/bandgap/parameters.py``, which the bandgap sizing writes (see the bandgap note). The switch cells hold the bandgap's second stage, EN switches, start-up devices and trim inverters, at most 12 units each, so that two rows keep every device within 20 um of a tie (three rows of NMOS units read 27.65 um in a trial run). ``mos_mirror`` refuses a switch on a ring net, so their PMOS wells are a port of their own (NW) and the NMOS sources a port VSS, both tied to VDDA and VSSA in the block. We chose the unit sizes with short ngspice runs of the kit models (cornerMOShv.lib, mos_tt and mos_tt_mismatch) on the written netlists, at the unit currents of the plan: 3 uA per upper-bus group, 0.9 uA in BN and KD, 5 uA per PTAT output and 10 uA per constant output.
 
 - The kit draws delvto with 7 mV (nmos) or 4.5 mV (pmos) over sqrt(W L) per instance. At a fixed current and in strong inversion the current mismatch then falls with L and not with W, so the NMOS units take the kit's longest gate, 10 um. Their width sets VGS: 4 um gives 0.81 V at 0.9 uA in the bias diode at ss and -40 C, against 0.89 V at 2 um.
 - The upper-bus units (4 x 8 um) leave the drains room: at ss, -40 C and 1.65 V the diode sits at 0.45 V and an output held at 1.1 V carries 0.24 % less current than one at the diode's voltage.

@@ -31,7 +31,7 @@ PASS_TREE_PORTS = [f"T{tap}" for tap in range(16)] + ["VREF"] + [
     f"S{level}{suffix}" for level in range(4) for suffix in ("", "B")]
 
 MATRIX = {
-    "npn_m4n24": BANDGAP["npn_m4n24"],
+    "npn_m4n24": ("npn_array", {"units": 4, "ratio": 24, "second_unit": True}),
     "npn_m1n8": ("npn_array", {"units": 1, "ratio": 8}),
     "rppd_bandgap": BANDGAP["rppd_bandgap"],
     "rppd_narrow": ("rppd_array", {
@@ -52,6 +52,8 @@ MATRIX = {
     "pass_tree": BANDGAP["pass_tree"],
     "switch_pmos": BANDGAP["switch_pmos"],
     "switch_nmos": BANDGAP["switch_nmos"],
+    "trim_pmos": BANDGAP["trim_pmos"],
+    "trim_nmos": BANDGAP["trim_nmos"],
     "switch_weak_pmos": BANDGAP["switch_weak_pmos"],
     "pair_bg": BANDGAP["pair_bg"],
     "pair_min": ("mos_pair", {"w_um": 0.3, "l_um": 0.45, "units": 1}),

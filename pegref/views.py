@@ -43,6 +43,7 @@ def cell_sources(name):
     # The matrix module imports every primitive, but a cell other than the tile reads only its parameters there.
     files = module_files(PRIMITIVES[primitive].__module__)
     files |= {ROOT / "pegref" / "cells.py", ROOT / "pegref" / "views.py", ROOT / "scripts" / "draw_cell.py"}
+    files |= module_files("pegref.blocks.bandgap.parameters")  # the bandgap's matrix points
     return sorted(str(path.relative_to(ROOT)) for path in files)
 
 

@@ -72,7 +72,7 @@ def test_devices_are_identical_and_share_the_centre(name):
 
 def test_bandgap_pair_area():
     pair = cell("pair_bg")
-    assert 4 * pair.per_end * pair.w_um * pair.l_um == pytest.approx(200)
+    assert 4 * pair.per_end * pair.w_um * pair.l_um == pytest.approx(480)
 
 
 def test_smallest_pair_uses_the_kit_minimum():

@@ -1,13 +1,12 @@
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
-from pegref.cells import cell
+from pegref.cells import MATRIX, cell, make
 
 PORTS = ["VDDA", "VSSA", "VREF", "IPTAT", "EN", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
 CORE_PORTS = PORTS + ["LPO", "LPI"]
 TAPS = 16
 INNER_NETS = ["bus", "bn", "x", "y", "c2", "l", "c3", "t15", "o1"]
-WEAK_STACK = 4  # series devices of the bias start-up pull-up
 
 
 def switch_nets(core):
@@ -48,10 +47,11 @@ def instances(core=False):
 
         # SECOND STAGE, SWITCHES AND START-UP
         ("xswitch_p", "switch_pmos", {"AMP": amp, "BUS": bus, "O1": "o1", "PD": "pd", "SENSE": "sense",
-                                      "EN": "EN", "ENB": "enb", **trims, **selects, "VDDA": "VDDA",
-                                      "NW": "VDDA", "VSSA": "VSSA"}),
+                                      "EN": "EN", "ENB": "enb", "VDDA": "VDDA", "NW": "VDDA", "VSSA": "VSSA"}),
         ("xswitch_n", "switch_nmos", {"BN": "bn", "PD": "pd", "SENSE": "sense", "KICK": "kick", "EN": "EN",
-                                      "ENB": "enb", **trims, **selects, "VSS": "VSSA", "VSSA": "VSSA"}),
+                                      "ENB": "enb", "VSS": "VSSA", "VSSA": "VSSA"}),
+        ("xtrim_p", "trim_pmos", {**trims, **selects, "VDDA": "VDDA", "NW": "VDDA", "VSSA": "VSSA"}),
+        ("xtrim_n", "trim_nmos", {**trims, **selects, "VSS": "VSSA", "VSSA": "VSSA"}),
         ("xweak", "switch_weak_pmos", {"SENSE": "sense", "X": "x", "ENB": "enb", "KICK": "kick",
                                        "VDDA": "VDDA", "NW": "VDDA", "VSSA": "VSSA"}),
     ]
@@ -70,6 +70,12 @@ class BandgapBlock:
 
     name: str = "bandgap"
     core: bool = False
+    overrides: dict = field(default_factory=dict)  # cell name: parameters, for the sizing's trial runs
+
+    def primitive(self, name):
+        if name in self.overrides:
+            return make(MATRIX[name][0], name, self.overrides[name])
+        return cell(name)
 
     def ports(self):
         return CORE_PORTS if self.core else PORTS
@@ -85,7 +91,7 @@ class BandgapBlock:
     def instance_lines(self):
         lines = []
         for instance, name, connections in instances(self.core):
-            ports = subckt_ports(cell(name).netlist(), name)
+            ports = subckt_ports(self.primitive(name).netlist(), name)
             missing = sorted(set(ports) - set(connections))
             extra = sorted(set(connections) - set(ports))
             if missing or extra:
@@ -95,14 +101,12 @@ class BandgapBlock:
 
     def netlist(self):
         """Every primitive subcircuit the block uses, then the block's own."""
-        parts = [cell(name).netlist() for name in self.cells()]
+        parts = [self.primitive(name).netlist() for name in self.cells()]
         own = [f".subckt {self.name} {' '.join(self.ports())}", *self.instance_lines(), f".ends {self.name}"]
         return "".join(parts) + "\n".join(own) + "\n"
 
 
-def block(name):
-    if name == "bandgap":
-        return BandgapBlock("bandgap", core=False)
-    if name == "bandgap_core":
-        return BandgapBlock("bandgap_core", core=True)
-    raise KeyError(f"no block {name!r}")
+def block(name, overrides=None):
+    if name not in ("bandgap", "bandgap_core"):
+        raise KeyError(f"no block {name!r}")
+    return BandgapBlock(name, core=name == "bandgap_core", overrides=dict(overrides or {}))
