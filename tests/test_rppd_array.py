@@ -142,7 +142,7 @@ def test_bandgap_ladder_follows_the_first_sizing():
     assert len(steps) == 1 and steps.pop() == pytest.approx(0.026, abs=0.001)
     assert array.group_ohms()["RL"] == pytest.approx(52e3, rel=0.05)
     assert array.group_ohms()["RB"] == pytest.approx(84e3, rel=0.02)
-    assert array.group_ohms()["RZ"] == pytest.approx(31e3, rel=0.08)
+    assert array.group_ohms()["RZ"] == pytest.approx(110.7e3, rel=0.02)  # 1.6 / gm6 in the bandgap sizing
 
 
 # WIRING RESISTANCE BY HAND

@@ -82,7 +82,7 @@ def test_one_long_trim_segment_is_worst_at_the_lowest_tap_above_it(tmp_path, ins
     netlist = resized(bandgap.netlist(), instance, l=11.55)
     result, figures = run_bench(tmp_path, [netlist, cell("rppd_narrow").netlist()])
     assert result.returncode == 0, result.stderr
-    extra = segment_ohm(3860, 11550) - segment_ohm(3860, 10500)
+    extra = segment_ohm(bandgap.trim_width, 11550) - segment_ohm(bandgap.trim_width, 10500)
     hand = 100 * extra / bandgap.tap_ohms()[worst]
     assert figures["worst_tap"] == worst
     assert figures["ratio_error_pct"] == pytest.approx(hand, abs=2e-4)

@@ -5,7 +5,7 @@ rppd interdigitated arrays: tap ratios against their drawn ratios
 * They must follow pegref.cells, which tests/test_rppd_bench.py checks.
 .param rsh = 260
 .param unit = {rsh * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
-.param trim = {rsh * 10.5 / (3.86 + 0.012) + 2 * 35 / 3.86}
+.param trim = {rsh * 10.5 / (3.88 + 0.012) + 2 * 35 / 3.88}
 .param ibias = 3u
 vdda vdda 0 {vdd}
 .csparam unit = {unit}
@@ -51,7 +51,7 @@ print r2_over_r1
 * the other groups against R1, for the note
 let rl_error_pct = 100 * abs(v(rla) / v(r1a) / 1.8 - 1)
 let rb_error_pct = 100 * abs(v(rba) / v(r1a) / 3.0 - 1)
-let rz_error_pct = 100 * abs(v(rza) / v(r1a) / 1.2 - 1)
+let rz_error_pct = 100 * abs(v(rza) / v(r1a) / 4.0 - 1)
 print rl_error_pct
 print rb_error_pct
 print rz_error_pct

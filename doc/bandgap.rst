@@ -1,0 +1,113 @@
+Bandgap reference
+=================
+
+The bandgap is an amplifier-driven delta-VBE cell. Three PMOS sources on the upper bus (MP1, MP2, MP3 of ``mirror_bg_pmos``) feed three branches. Branch 1 runs through node x into Q1 (4 npn13G2 instances, collector tied to base), branch 2 through node y, R1 and node c2 into Q2 (96 instances), and both emitters meet at node l over the lift resistor RL. The amplifier holds x equal to y, so I R1 = VT ln 24 and the branch current is PTAT. Branch 3 runs MP3 into the top of the ladder (t15), down the 16 trim taps and R2 to Q3 (4 instances) at c3. VREF is taken from the selected tap through the pass tree, whose n-wells sit on t15. A fourth source (MPI) delivers IPTAT.
+
+Every device is a matrix cell of the primitives (``pegref.cells``), and ``pegref/blocks/bandgap/netlist.py`` writes the block from their subcircuits only, with no multiplier and no ideal element. ``make`` writes ``build/netlist/bandgap.spice`` and ``build/netlist/bandgap_core.spice``.
+
+Ports
+-----
+
+============  ==================================================================
+port          description
+============  ==================================================================
+VDDA          supply, 1.65 to 3.3 V
+VSSA          ground
+VREF          reference output, from the tap that TRIM[3:0] selects
+IPTAT         PTAT current out of MPI, into a diode-connected NMOS of the bias tree
+EN            high runs the block, low powers it down
+TRIM3..TRIM0  trim code at VDDA levels, code 8 in the middle
+LPO, LPI      ``bandgap_core`` only: amplifier output and upper bus, not joined
+============  ==================================================================
+
+The inner nets that the benches probe are bus, bn, x, y, c2, l, c3, t15 and o1. In ``bandgap_core`` the upper bus is the port LPI and the second-stage output LPO, so the net bus exists only in ``bandgap``.
+
+Amplifier and bias
+------------------
+
+The first stage is ``pair_bg`` with x on GA and y on GB, and a PMOS mirror load (``mirror_load_pmos``) whose output is o1. The second stage is four PMOS units on o1 that drive the upper bus against the SINK output of ``mirror_bias_nmos``. It has the load's current density at twice the load current, so it adds no systematic offset. The Miller path is RZ (rppd, from o1) in series with ``cmim_miller`` (to the second-stage output, LPO on the core).
+
+The tail and the sink come from a beta-multiplier of their own: ``mirror_bm_pmos`` (PD diode over BM, PO into BN) and ``mirror_bias_nmos`` (BN diode, BM with K = 4 and RB under its source BMS). The bias therefore does not follow the upper bus, which removes the second loop of finding H1.
+
+Start-up
+--------
+
+The bias cell starts from the node kick. Nine weak PMOS units in series (0.3 by 10 um, gates on the inverted EN) pull kick up, and three BN-gated NMOS units pull it down once the bias runs. While kick is high an NMOS from PD to BN feeds the bias cell. The pull-up current is the only static cost, near 0.1 uA.
+
+The core starts from the node sense. A PMOS unit gated by the upper bus pulls sense up against one BN-gated NMOS unit, so sense is low while the core is off and the bias runs (finding H8). While sense is low a weak PMOS injects current into x, which turns the pair, o1 rises, the second stage lets go, the sink pulls the upper bus down and the sources start. Once the branches pass about a third of their current the sense PMOS wins and the injector turns off.
+
+Power-down and trim
+-------------------
+
+With EN low, PMOS switches pull the upper bus, PD, o1 and sense to VDDA, and NMOS switches on the inverted EN pull BN and kick to VSSA. Every source, the bias cell and both start-up paths are then off. Each trim bit passes two CMOS inverters: S<k> is the inverse of TRIM<k> and drives the odd-side switches of level k of the pass tree, S<k>B is its inverse again and drives the even side. Code 0 selects T0 and code 15 selects T15.
+
+These devices are the switch cells of the matrix: ``switch_pmos`` (second stage, EN pull-ups, sense, EN inverter), ``trim_pmos`` and ``trim_nmos`` (trim inverters), ``switch_nmos`` (EN pull-downs, EN inverter, sense sink, kick sense, bias injector) and ``switch_weak_pmos`` (core injector and the kick pull-up).
+
+Sizing
+------
+
+``python -m pegref.blocks.bandgap.sizing`` computes the sizing from device facts that it simulates on the kit models (cornerHBT.lib, cornerMOShv.lib, cornerRES.lib, one thread a run, each in its own temporary folder). It writes ``pegref/blocks/bandgap/parameters.py``, from which ``pegref.cells`` takes the bandgap's matrix points, and then runs the transistor-level checks. ``--no-check`` sizes and writes the parameters only.
+
+==================  ====================================  ====================================================
+quantity            value                                 reason
+==================  ====================================  ====================================================
+N, M                24, 4                                 lower R2/R1 and offset gain, HBT mismatch inside the trim range
+delta VBE at 27 C   84.14 mV (kT/q ln 24 = 82.20 mV)      simulated, 1:24 at 0.75 uA a unit
+R1                  27.68 kohm (10 units of 1 x 10.5 um)  VT ln 24 / I at 3 uA
+branch current      3.04 uA at 27 C                       delta VBE over R1
+RL                  49.8 kohm (18 units)                  0.303 V lift at 27 C, tail headroom when cold
+trim tap            3.88 um wide, 719 ohm, 0.026 R1       2.19 mV steps, 32.8 mV range
+R2                  121.8 kohm (44 units)                 zero slope at 4.571 R1 from the simulated slopes, tap 8 at 4.608 R1
+RB                  83.0 kohm (30 units)                  1.05 uA in BN at 27 C, within 20 % of 0.9 uA
+input pair          16 units of 6 x 5 um a device         480 um2, sigma(Vos) 0.48 mV scaled from S1
+second stage        4 units of 4 x 8 um                   the load's current density at twice the load current
+RZ                  110.7 kohm (40 units)                 1.6 / gm6, gm6 = 14.26 uS
+Miller capacitor    5.42 pF (4 units of 30 x 30 um)       phase margin, see below
+==================  ====================================  ====================================================
+
+The slope of VBE (PTAT bias) is -1.346 mV/K and that of delta VBE 0.2944 mV/K at 27 C, 7.5 % above k/q ln 24. R2 is an even number of units, because the rppd array interleaves even groups only, so the middle tap sits 0.037 R1 above the zero-slope ratio (about 1.4 trim steps).
+
+RZ was set from a sweep at 5.4 pF on the transistor-level core (12, 26, 40 and 64 units). At 2.5 / gm6 (64 units) the zero falls below the crossover, and the margin read 99 degrees at 600 kHz. At 40 units (1.6 / gm6) it read 79 to 90 degrees, and with the capacitor at one tenth -27 to -18 degrees.
+
+The input pair follows S1 of the review table. 0.75 mV of sigma at 200 um2 per device scales to 0.48 mV at 480 um2. The primitives run on the redrawn pair read 1.02 mV at 3 sigma of 40 samples for pair_offset_mismatch, which is 0.34 mV of sigma.
+
+Results
+-------
+
+The figures come from short ngspice runs of the sizing code's functions on 25 December 2026, on the transistor-level netlists of this tree (5 pF on VREF, IPTAT into a diode-connected 4 x 10 um sg13_hv_nmos, code 8, reltol 1e-5, ``optran 1 1 1 0 10u 0``).
+
+Each run starts from a seed: the state 60 us after a 10 us supply ramp with EN tied to VDDA. From scratch ngspice finds no operating point at slow_cold, while the ramp settles at every corner. The seed's node voltages are the ``.nodeset`` of the operating point that follows.
+
+The loop gain comes from a voltage and a current injection between LPO and LPI of ``bandgap_core``, combined as T = (Tv Ti - 1) / (2 + Tv + Ti). The forced-state operating points start from the seed with the upper bus and the bias line moved (bus at VDDA and bn at 0 V, then bus at 0 V and bn at VDDA). Settling from off starts from the power-down operating point and raises EN 1 us into the run, and settling from on holds the upper bus at 0 V and bn at VDDA by ``.ic`` and releases them. Both read VREF 50 us after the release against the operating point.
+
+==============  ========  =======  ===========  ===========  ============  ============  ============
+point           VREF (V)  IDDA     phase        at one       op from       settled at    settled at
+                          (uA)     margin       tenth C      both forced   50 us from    50 us from
+                                                             states        off           on
+==============  ========  =======  ===========  ===========  ============  ============  ============
+typical 3.3 V   1.04575   19.40    85.9         -23.5        same VREF     0.000 mV      0.000 mV
+slow_cold 1.65  1.04804   13.77    90.2         -18.2        no op found   no run        0.000 mV
+fast_hot 1.65   1.04018   27.48    79.3         -27.3        not run       not run       not run
+fast_hot 3.3 V  1.04073   27.95    79.9         -28.3        same VREF     0.000 mV      0.000 mV
+slow_cold 3.3   1.04820   not run  not run      not run      not run       not run       not run
+==============  ========  =======  ===========  ===========  ============  ============  ============
+
+Notes on the table:
+
+- "same VREF" means that both forced-state operating points landed on the operating point's VREF to the printed 1 uV (1.045747 V at typical, 1.040734 V at fast_hot 3.3 V). At slow_cold 1.65 V neither forced operating point converged from any of three seeds, and the settling run from off failed its initial operating point, so those two checks are open there.
+- The typical phase margins and the fast_hot 1.65 V margins come from the RZ sweep, run on an earlier split of the switch cells (the same devices in fewer cells, with eight weak pull-up units and four kick sense units). The loop does not pass through those devices. The fast_hot 3.3 V row and the slow_cold 1.65 V row ran on the final cells, and gave the same margins at slow_cold 1.65 V as the sweep.
+- The fast_hot 1.65 V operating point ran with the earlier 200 um2 pair. The slow_cold 3.3 V VREF is the end of a supply ramp, not an operating point.
+- Branch currents agreed within 0.2 % (I R1 of 113.28, 113.50 and 113.48 mV at fast_hot 3.3 V, 64.63, 64.63 and 64.61 mV at slow_cold 1.65 V).
+- Branch currents agreed within 0.01 % at typical (84.137, 84.140 and 84.131 mV).
+- The tail sat at 0.266 V at slow_cold 1.65 V, 0.329 V at typical and 0.410 V at fast_hot 3.3 V, the bias current at 0.79 and 1.50 uA, gm6 at 13.7 and 14.6 uS.
+- At 12 units of RZ (33 kohm) the margin read 44 to 51 degrees, and at 26 units 63 to 72 degrees.
+
+Against the project's targets: 27.95 uA at fast_hot 3.3 V is 2.05 uA under the 30 uA target (12.05 uA under the 40 uA limit of the sizing). The lowest phase margin we saw is 79.3 degrees, 19.3 degrees over the 60 degree target, and the highest at one tenth of the capacitor -18.2 degrees, 58.2 degrees under 40. Where settling ran, VREF sat on its operating point to 1 uV 50 us after release, inside the 10 mV by 60 us that READY needs.
+
+What is open
+------------
+
+- ngspice 45 fails some operating points of this block even from a full ``.nodeset`` of the settled state, with a NaN in the HBT self-heating in the first gmin step, and which ones fail changes with the last digits of the seed. The sizing code therefore tries up to three seeds. A full run of ``python -m pegref.blocks.bandgap.sizing`` did not finish in our session, so the table above was assembled from single runs of its functions.
+- The Miller capacitor search (fewest 30 um units with 60 degrees at every point) is in the code but has not completed a run. The drawn 5.42 pF is the plan's value.
+- Supply rejection was not run, nor the loop at slow_cold 3.3 V.
+- The zero-slope code of the middle tap (the sizing code reads it from every tap at 17 and 37 C) has not run on the final cells. From the device slopes the middle tap sits about 1.4 trim steps above zero slope.
