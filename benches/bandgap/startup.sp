@@ -1,0 +1,85 @@
+bandgap: settling from both forced states against the unforced operating point
+
+* SUPPLY, ENABLE AND CODE 8
+vdda vdda 0 {vdd}
+een en 0 vdda 0 1
+etrim3 trim3 0 vdda 0 1
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* BLOCK AND LOADS
+xdut vdda 0 vref iptat en trim3 trim2 trim1 trim0 bandgap
+cload vref 0 5p
+viptat iptat sink 0
+xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
+
+* FORCED STATES
+* off = 1: upper bus at VDDA and lower bus at 0 V; off = 0: the reverse. The operating point ignores .ic,
+* and the transient's own initial point holds both nodes there and lets go at 0 s, since uic is not given.
+.param off = 1
+.ic v(xdut.bus)={off * vdd} v(xdut.bn)={(1 - off) * vdd}
+
+.control
+op
+let vref_op = v(vref)
+print vref_op
+
+* FROM OFF
+tran 0.1u 200u 0 0.5u
+let error = abs(v(vref) - op1.vref_op)
+meas tran off_start find v(vref) at=100u
+meas tran off_end find v(vref) at=200u
+meas tran off_worst max error from=100u to=200u
+* The window's end readings enter the figure, so a window past the run leaves it undefined.
+let off_error = off_worst
+if abs(off_start - op1.vref_op) > off_error
+  let off_error = abs(off_start - op1.vref_op)
+end
+if abs(off_end - op1.vref_op) > off_error
+  let off_error = abs(off_end - op1.vref_op)
+end
+let off_error_mv = 1000 * off_error
+print off_error_mv
+if abs(off_end - op1.vref_op) < 0.01
+  if vecmax(error) < 0.01
+    let settle_off_us = 0 * off_end
+  else
+    meas tran off_settled when error=0.01 cross=last
+    let settle_off_us = 1e6 * off_settled
+  end
+  print settle_off_us
+else
+  echo "VREF is not within 10 mV of the operating point at 200 us from off"
+end
+
+* FROM ON
+alterparam off = 0
+reset
+tran 0.1u 200u 0 0.5u
+let error = abs(v(vref) - op1.vref_op)
+meas tran on_start find v(vref) at=100u
+meas tran on_end find v(vref) at=200u
+meas tran on_worst max error from=100u to=200u
+let on_error = on_worst
+if abs(on_start - op1.vref_op) > on_error
+  let on_error = abs(on_start - op1.vref_op)
+end
+if abs(on_end - op1.vref_op) > on_error
+  let on_error = abs(on_end - op1.vref_op)
+end
+let on_error_mv = 1000 * on_error
+print on_error_mv
+if abs(on_end - op1.vref_op) < 0.01
+  if vecmax(error) < 0.01
+    let settle_on_us = 0 * on_end
+  else
+    meas tran on_settled when error=0.01 cross=last
+    let settle_on_us = 1e6 * on_settled
+  end
+  print settle_on_us
+else
+  echo "VREF is not within 10 mV of the operating point at 200 us from on"
+end
+.endc
+.end

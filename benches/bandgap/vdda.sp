@@ -1,0 +1,37 @@
+bandgap: VREF and branch currents over VDDA from 1.65 to 3.3 V
+
+* SUPPLY SWEPT, ENABLE AND CODE 8 FOLLOWING IT
+vdda vdda 0 {vdd}
+een en 0 vdda 0 1
+etrim3 trim3 0 vdda 0 1
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* BLOCK AND LOADS
+xdut vdda 0 vref iptat en trim3 trim2 trim1 trim0 bandgap
+cload vref 0 5p
+viptat iptat sink 0
+xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
+
+* DRAWN RATIOS OF RPPD_BANDGAP
+* From the kit model's terms at res_typ (as benches/primitives/rppd.sp); tests/test_bandgap_benches.py
+* holds them to pegref.cells.
+.param unit = {260 * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
+.param trim = {260 * 10.5 / (3.86 + 0.012) + 2 * 35 / 3.86}
+.csparam rl_over_r1 = {18 / 10}
+.csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
+
+.control
+dc vdda 1.65 3.3 0.01
+
+* branch currents times R1, from the drops
+let i2r1 = v(xdut.y) - v(xdut.c2)
+let i1r1 = v(xdut.l) / rl_over_r1 - i2r1
+let i3r1 = (v(xdut.t15) - v(xdut.c3)) / r2_over_r1
+
+* The post script reads this table (each vector after its own copy of the sweep), checks every point's
+* branch currents and the steps, and prints vref_change_mv.
+wrdata vdda.txt v(vdda) v(vref) i1r1 i3r1
+.endc
+.end
