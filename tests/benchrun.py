@@ -9,18 +9,24 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def run_deck(folder, bench, header, netlists):
-    """A bench on given netlists the way signoff frames a deck; every printed figure as a list of values."""
+def run_deck(folder, bench, header, netlists, init=(), timeout=120):
+    """A bench on given netlists the way signoff frames a deck; every printed figure as a list of values.
+
+    init adds lines to the start-up file, as signoff's [spice] init does.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is needed to run the bench")
     shutil.copy(f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
+    if init:
+        with open(folder / ".spiceinit", "a") as start:
+            start.write("\n".join(["", *init, ""]))
     title, *body = open(bench).read().splitlines()
     # print full precision, as signoff's runs do, so the hand comparisons can be tight
     body = [line + ("\nset numdgt=10" if line.strip() == ".control" else "") for line in body]
     (folder / "run.sp").write_text("\n".join([title] + header + netlists + body) + "\n")
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True, timeout=timeout)
     figures = {}
     for name, value in re.findall(r"^(\w+) = (\S+)$", result.stdout, flags=re.M):
         figures.setdefault(name, []).append(float(value))

@@ -31,9 +31,11 @@ let i2r1 = v(xdut.y) - v(xdut.c2)
 let i1r1 = v(xdut.l) / rl_over_r1 - i2r1
 let i3r1 = (v(xdut.t15) - v(xdut.c3)) / r2_over_r1
 let i1r1_mv = 1000 * i1r1
+let i2r1_mv = 1000 * i2r1
 let i3r1_mv = 1000 * i3r1
 let branch_mismatch_pct = 100 * abs(i1r1 / i3r1 - 1)
 print i1r1_mv
+print i2r1_mv
 print i3r1_mv
 print branch_mismatch_pct
 

@@ -21,13 +21,13 @@ iprobe 0 lpo dc 0 ac 0
 
 .control
 * voltage injection: voltage loop gain
-ac dec 20 1 1g
+ac dec 20 10m 1g
 let voltage_gain = -v(lpo) / v(lpi)
 
 * current injection: current loop gain, LPO side over LPI side of the injected 1 A
 alter @vprobe[acmag] = 0
 alter @iprobe[acmag] = 1
-ac dec 20 1 1g
+ac dec 20 10m 1g
 let current_gain = (1 + i(vprobe)) / (-i(vprobe))
 
 * Middlebrook's combination of the two gives the loop gain with both sides loaded
@@ -50,10 +50,10 @@ if abs(dc_phase_deg) < 90
   print phase_margin_deg
   print ugf_khz
 else
-  echo "the loop gain is negative at 1 Hz, so no phase margin is printed"
+  echo "the loop gain is negative at 10 mHz, so no phase margin is printed"
 end
 
-* gain margin where the phase first reaches -180 degrees, if it does below 1 GHz
+* gain margin where the phase first reaches -180 degrees, if it does by 1 GHz
 if vecmin(phase_deg) < -180
   meas ac gain_margin_hz when phase_deg=-180 fall=1
   meas ac gain_at_180_db find gain_db when phase_deg=-180 fall=1

@@ -18,6 +18,8 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 .control
 ac dec 10 1 10meg
 let rejection_db = db(v(vref) / v(vdda))
-meas ac psr_1khz_db find rejection_db at=1k
+meas ac rejection_1khz_db find rejection_db at=1k
+let psr_1khz_db = rejection_1khz_db
+print psr_1khz_db
 .endc
 .end

@@ -1,4 +1,4 @@
-bandgap: VREF and branch currents over VDDA from 1.65 to 3.3 V
+bandgap: VREF and branch currents over VDDA from 3.3 down to 1.65 V
 
 * SUPPLY SWEPT, ENABLE AND CODE 8 FOLLOWING IT
 vdda vdda 0 {vdd}
@@ -23,7 +23,9 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 .csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
 
 .control
-dc vdda 1.65 3.3 0.01
+* from the top down: each point starts from its neighbour's solution, and the first one from the supply
+* at which the start-up has the most headroom
+dc vdda 3.3 1.65 -0.01
 
 * branch currents times R1, from the drops
 let i2r1 = v(xdut.y) - v(xdut.c2)

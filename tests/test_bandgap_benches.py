@@ -1,0 +1,223 @@
+import math
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+from benchrun import MODELS, planted, run_deck
+
+from pegref.blocks.bandgap.netlist import CORE_PORTS, PORTS, block
+from pegref.cells import cell
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+BENCHES = os.path.join(ROOT, "benches", "bandgap")
+KNOWN_LOOP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "known_loop.spice")
+DECKS = ["dcop", "psr", "loop", "startup", "pd", "vdda"]
+SECTIONS = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
+
+# signoff's [spice] init of the bandgap configuration, one thread as in signoff's own start-up file
+START = ["set num_threads=1", "optran 1 1 1 0 10u 0"]
+
+# the behavioural loop of tests/cases/bandgap/known_loop.spice
+LOOP_GAIN = 1000 * 100e3 / (100e3 + 10e3)
+LOOP_POLES_HZ = (1e3, 1e6, 10e6)
+
+
+def deck(name):
+    return os.path.join(BENCHES, f"{name}.sp")
+
+
+def run_bench(folder, name, netlists=None, bench=None, vdd=3.3, timeout=120):
+    """A bench at the typical corner on the block's schematic netlist, framed as signoff frames it."""
+    if netlists is None:
+        netlists = [block("bandgap_core" if name == "loop" else "bandgap").netlist()]
+    header = [f".lib {MODELS}/corner{file}.lib {section}" for file, section in SECTIONS.items()]
+    header += [".option seed=1 reltol=1e-5", ".temp 27", f".param vdd={vdd}"]
+    return run_deck(folder, bench or deck(name), header, netlists, init=START, timeout=timeout)
+
+
+def only(figures, name):
+    assert len(figures.get(name, [])) == 1, f"{name} printed {len(figures.get(name, []))} times: {figures}"
+    return figures[name][0]
+
+
+def deck_parameters(text):
+    """The .param and .csparam values of a deck, evaluated in order."""
+    values = {}
+    for name, expression in re.findall(r"^\.(?:cs)?param (\w+) = \{(.*)\}$", text, flags=re.M):
+        values[name] = eval(expression, {"__builtins__": {}}, dict(values))
+    return values
+
+
+def known_loop(frequency):
+    gain = complex(LOOP_GAIN)
+    for pole in LOOP_POLES_HZ:
+        gain /= 1 + 1j * frequency / pole
+    return gain
+
+
+def crossing(function, low=1e3, high=1e9):
+    """Frequency where a falling function of frequency crosses zero, by bisection on a log scale."""
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if function(middle) > 0 else (low, middle)
+    return low
+
+
+# DECK STRUCTURE
+@pytest.mark.parametrize("name", DECKS)
+def test_deck_wires_the_contract_ports_at_code_8(name):
+    text = open(deck(name)).read()
+    cellname = "bandgap_core" if name == "loop" else "bandgap"
+    ports = CORE_PORTS if name == "loop" else PORTS
+    instances = re.findall(rf"^xdut (.*) {cellname}$", text, flags=re.M)
+    assert len(instances) == 1
+    assert instances[0].split() == ["0" if port == "VSSA" else port.lower() for port in ports]
+
+    assert re.search(r"^vdda vdda 0 (dc )?\{vdd\}( ac 1)?$", text, flags=re.M)
+    assert re.search(r"^etrim3 trim3 0 vdda 0 1$", text, flags=re.M)
+    for bit in range(3):
+        assert re.search(rf"^vtrim{bit} trim{bit} 0 0$", text, flags=re.M)
+    enable = r"^ven en 0 0$" if name == "pd" else r"^een en 0 vdda 0 1$"
+    assert re.search(enable, text, flags=re.M)
+    assert re.search(r"^cload vref 0 5p$", text, flags=re.M)
+    assert re.search(r"^xsink sink sink 0 0 sg13_hv_nmos ", text, flags=re.M)
+
+
+@pytest.mark.parametrize("name", ["dcop", "vdda"])
+def test_branch_ratios_follow_the_drawn_array(name):
+    array = cell("rppd_bandgap")
+    groups, taps = array.group_ohms(), array.tap_ohms()
+    values = deck_parameters(open(deck(name)).read())
+    assert values["unit"] == pytest.approx(array.unit_ohm(), rel=1e-12)
+    assert values["trim"] == pytest.approx(array.trim_ohm(), rel=1e-12)
+    assert values["rl_over_r1"] == pytest.approx(groups["RL"] / groups["R1"], rel=1e-12)
+    assert values["r2_over_r1"] == pytest.approx(taps[-1] / groups["R1"], rel=1e-12)
+
+
+def test_psr_source_carries_the_corner_supply():
+    assert re.search(r"^vdda vdda 0 dc \{vdd\} ac 1$", open(deck("psr")).read(), flags=re.M)
+
+
+# OPERATING POINT
+def test_dcop_supply_current_covers_the_branches(tmp_path):
+    result, figures = run_bench(tmp_path, "dcop")
+    assert result.returncode == 0, result.stdout[-3000:]
+    r1_ohm = cell("rppd_bandgap").group_ohms()["R1"]
+    branches = [only(figures, f"i{branch}r1_mv") / 1000 / r1_ohm * 1e6 for branch in (1, 2, 3)]
+    iptat = only(figures, "iptat_ua")
+    idda = only(figures, "idda_ua")
+    assert 0.5 < only(figures, "vref_untrimmed_v") < 2.0
+
+    # MPI is an MP3 unit, so IPTAT checks the ladder reading with R1 at typical
+    ratios = dict(cell("mirror_bg_pmos").outputs)
+    assert iptat == pytest.approx(branches[2] * ratios["MPI"] / ratios["MP3"], rel=0.05)
+    assert branches[0] == pytest.approx(branches[2], rel=0.02)
+
+    # the amplifier, its bias and the start-up draw less than the core
+    core = sum(branches) + iptat
+    assert core < idda < 2 * core
+
+
+def test_pd_reads_nanoamps(tmp_path):
+    bench = planted(tmp_path, deck("pd"), replace=[("print iptat_off_na", "print iptat_off_na\nlet amps = -i(vdda)\nprint amps")])
+    result, figures = run_bench(tmp_path, "pd", bench=bench)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "idda_off_na") == pytest.approx(1e9 * only(figures, "amps"), rel=1e-6)
+    assert only(figures, "idda_off_na") > 0
+
+
+# SUPPLY REJECTION
+def test_psr_prints_its_figure(tmp_path):
+    result, figures = run_bench(tmp_path, "psr", vdd=1.65)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "psr_1khz_db") < 0
+
+
+# LOOP
+def test_tian_probe_reads_a_known_loop(tmp_path):
+    result, figures = run_bench(tmp_path, "loop", netlists=[open(KNOWN_LOOP).read()])
+    assert result.returncode == 0, result.stdout[-3000:]
+
+    def phase_deg(frequency):
+        return -sum(math.degrees(math.atan(frequency / pole)) for pole in LOOP_POLES_HZ)
+
+    crossover = crossing(lambda frequency: abs(known_loop(frequency)) - 1)
+    turn = crossing(lambda frequency: phase_deg(frequency) + 180)
+    assert only(figures, "dc_gain_db") == pytest.approx(20 * math.log10(LOOP_GAIN), abs=0.01)
+    assert only(figures, "ugf_khz") == pytest.approx(crossover / 1000, rel=0.005)
+    assert only(figures, "phase_margin_deg") == pytest.approx(180 + phase_deg(crossover), abs=0.1)
+    assert only(figures, "gain_margin_db") == pytest.approx(-20 * math.log10(abs(known_loop(turn))), abs=0.05)
+
+
+@pytest.mark.parametrize("gain", ["0.5", "-1000"])
+def test_loop_without_crossover_or_with_positive_gain_prints_no_margin(tmp_path, gain):
+    netlist = open(KNOWN_LOOP).read().replace(".param gain = 1000", f".param gain = {gain}")
+    result, figures = run_bench(tmp_path, "loop", netlists=[netlist])
+    assert "dc_gain_db" in figures, result.stdout[-3000:]
+    assert "phase_margin_deg" not in figures and "ugf_khz" not in figures
+
+
+def test_loop_margin_on_the_core_falls_with_a_tenth_of_the_miller_capacitor(tmp_path):
+    netlist = block("bandgap_core").netlist()
+    result, figures = run_bench(tmp_path, "loop", netlists=[netlist])
+    assert result.returncode == 0, result.stdout[-3000:]
+    margin = only(figures, "phase_margin_deg")
+    assert only(figures, "ugf_khz") > 0
+
+    # a tenth of the four 30 x 30 um plates, in one plate
+    body = re.search(r"^\.subckt cmim_miller TOP BOT VSSA\n(.*?)^\.ends cmim_miller$", netlist, flags=re.M | re.S)
+    assert body and body[1].count("cap_cmim w=30.0u l=30.0u") == 4
+    side = math.sqrt(4 * 30 * 30 / 10)
+    shrunk = netlist.replace(body[1], f"xc TOP BOT cap_cmim w={side:.3f}u l={side:.3f}u\n")
+    (tmp_path / "shrunk").mkdir()
+    result, figures = run_bench(tmp_path / "shrunk", "loop", netlists=[shrunk])
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "phase_margin_deg") < margin - 10
+
+
+# START-UP
+def test_startup_prints_both_states(tmp_path):
+    result, figures = run_bench(tmp_path, "startup", timeout=900)
+    assert result.returncode == 0, result.stdout[-3000:]
+    for state in ("off", "on"):
+        assert 0 <= only(figures, f"{state}_error_mv") < 1000
+        assert 0 <= only(figures, f"settle_{state}_us") < 200
+
+
+def test_startup_cut_reads_bad(tmp_path):
+    # the core start-up's injection into x, drawn open
+    netlist = block("bandgap").netlist()
+    cut, count = re.subn(r"^x\S+ X SENSE VDDA NW sg13_hv_pmos .*\n", "", netlist, flags=re.M)
+    assert count == 1
+    result, figures = run_bench(tmp_path, "startup", netlists=[cut], timeout=900)
+    assert "off_error_mv" in figures, result.stdout[-3000:]
+    assert only(figures, "off_error_mv") > 10
+    assert "settle_off_us" not in figures
+
+
+# LINE SWEEP
+def test_vdda_table_feeds_the_post_command(tmp_path):
+    result, figures = run_bench(tmp_path, "vdda")
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert figures == {}
+    rows = (tmp_path / "vdda.txt").read_text().split("\n")
+    rows = [row.split() for row in rows if row.strip()]
+    assert len(rows) == 166 and {len(row) for row in rows} == {8}
+    assert float(rows[0][0]) == pytest.approx(3.3) and float(rows[-1][0]) == pytest.approx(1.65)
+
+    post = subprocess.run([sys.executable, "-m", "pegref.analysis.vdda", str(tmp_path / "vdda.txt")], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert post.returncode == 0, post.stderr
+    assert re.search(r"^vref_change_mv = \S+$", post.stdout, flags=re.M)
+
+
+# MISSING CELL
+@pytest.mark.parametrize("name", DECKS)
+def test_missing_cell_prints_no_figure(tmp_path, name):
+    result, figures = run_bench(tmp_path, name, netlists=[cell("pair_bg").netlist()])
+    assert result.returncode != 0
+    assert "unknown subckt" in (result.stdout + result.stderr).lower()
+    assert figures == {}
+    assert not (tmp_path / "vdda.txt").exists()
