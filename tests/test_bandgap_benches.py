@@ -187,14 +187,15 @@ def test_startup_prints_both_states(tmp_path):
 
 
 def test_startup_cut_reads_bad(tmp_path):
-    # the core start-up's injection into x, drawn open
-    netlist = block("bandgap").netlist()
-    cut, count = re.subn(r"^x\S+ X SENSE VDDA NW sg13_hv_pmos .*\n", "", netlist, flags=re.M)
-    assert count == 1
+    # the core start-up's injection into x and the bias start-up's kick, both drawn open
+    cut = block("bandgap").netlist()
+    for device in (r"X SENSE VDDA NW sg13_hv_pmos", r"PD KICK BN VSSA sg13_hv_nmos"):
+        cut, count = re.subn(rf"^x\S+ {device} .*\n", "", cut, flags=re.M)
+        assert count == 1, device
     result, figures = run_bench(tmp_path, "startup", netlists=[cut], timeout=900)
     assert "off_error_mv" in figures, result.stdout[-3000:]
     assert only(figures, "off_error_mv") > 10
-    assert "settle_off_us" not in figures
+    assert only(figures, "settle_off_us") == pytest.approx(200, rel=1e-6)
 
 
 # LINE SWEEP
@@ -202,12 +203,12 @@ def test_vdda_table_feeds_the_post_command(tmp_path):
     result, figures = run_bench(tmp_path, "vdda")
     assert result.returncode == 0, result.stdout[-3000:]
     assert figures == {}
-    rows = (tmp_path / "vdda.txt").read_text().split("\n")
+    rows = (tmp_path / "vdda.dat").read_text().split("\n")
     rows = [row.split() for row in rows if row.strip()]
     assert len(rows) == 166 and {len(row) for row in rows} == {8}
     assert float(rows[0][0]) == pytest.approx(3.3) and float(rows[-1][0]) == pytest.approx(1.65)
 
-    post = subprocess.run([sys.executable, "-m", "pegref.analysis.vdda", str(tmp_path / "vdda.txt")], cwd=ROOT,
+    post = subprocess.run([sys.executable, "-m", "pegref.analysis.vdda", str(tmp_path / "vdda.dat")], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
     assert post.returncode == 0, post.stderr
     assert re.search(r"^vref_change_mv = \S+$", post.stdout, flags=re.M)
@@ -220,4 +221,4 @@ def test_missing_cell_prints_no_figure(tmp_path, name):
     assert result.returncode != 0
     assert "unknown subckt" in (result.stdout + result.stderr).lower()
     assert figures == {}
-    assert not (tmp_path / "vdda.txt").exists()
+    assert not (tmp_path / "vdda.dat").exists()

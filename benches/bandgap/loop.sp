@@ -43,14 +43,14 @@ print dc_phase_deg
 meas ac crossover_hz when gain_db=0 fall=last
 meas ac crossover_phase_deg find phase_deg when gain_db=0 fall=last
 
-* A positive loop gain at low frequency is a latch, not a loop with a margin.
+* A loop gain of negative sign at low frequency is positive feedback, a latch with no margin to speak of.
 if abs(dc_phase_deg) < 90
   let phase_margin_deg = 180 + crossover_phase_deg
   let ugf_khz = crossover_hz / 1000
   print phase_margin_deg
   print ugf_khz
 else
-  echo "the loop gain is negative at 10 mHz, so no phase margin is printed"
+  echo "the loop gain is negative at 10 mHz (positive feedback), so no phase margin is printed"
 end
 
 * gain margin where the phase first reaches -180 degrees, if it does by 1 GHz

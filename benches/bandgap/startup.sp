@@ -26,6 +26,7 @@ let vref_op = v(vref)
 print vref_op
 
 * FROM OFF
+* A VREF that is still outside 10 mV at the end reads the whole run as its settling time.
 tran 0.1u 200u 0 0.5u
 let error = abs(v(vref) - op1.vref_op)
 meas tran off_start find v(vref) at=100u
@@ -48,10 +49,10 @@ if abs(off_end - op1.vref_op) < 0.01
     meas tran off_settled when error=0.01 cross=last
     let settle_off_us = 1e6 * off_settled
   end
-  print settle_off_us
 else
-  echo "VREF is not within 10 mV of the operating point at 200 us from off"
+  let settle_off_us = 1e6 * time[length(time) - 1]
 end
+print settle_off_us
 
 * FROM ON
 alterparam off = 0
@@ -77,9 +78,9 @@ if abs(on_end - op1.vref_op) < 0.01
     meas tran on_settled when error=0.01 cross=last
     let settle_on_us = 1e6 * on_settled
   end
-  print settle_on_us
 else
-  echo "VREF is not within 10 mV of the operating point at 200 us from on"
+  let settle_on_us = 1e6 * time[length(time) - 1]
 end
+print settle_on_us
 .endc
 .end

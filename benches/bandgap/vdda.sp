@@ -34,6 +34,6 @@ let i3r1 = (v(xdut.t15) - v(xdut.c3)) / r2_over_r1
 
 * The post script reads this table (each vector after its own copy of the sweep), checks every point's
 * branch currents and the steps, and prints vref_change_mv.
-wrdata vdda.txt v(vdda) v(vref) i1r1 i3r1
+wrdata vdda.dat v(vdda) v(vref) i1r1 i3r1
 .endc
 .end
