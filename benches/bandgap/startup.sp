@@ -26,31 +26,30 @@ let vref_op = v(vref)
 print vref_op
 
 * FROM OFF
-* A VREF that is still outside 10 mV at the end reads the whole run as its settling time.
+* A VREF that is still outside 10 mV at the end reads the whole run as its settling time. Each settling
+* time carries the late error, so that a failed operating point or measure leaves it undefined.
 tran 0.1u 200u 0 0.5u
 let error = abs(v(vref) - op1.vref_op)
 meas tran off_start find v(vref) at=100u
 meas tran off_end find v(vref) at=200u
 meas tran off_worst max error from=100u to=200u
-* The window's end readings enter the figure, so a window past the run leaves it undefined.
-let off_error = off_worst
-if abs(off_start - op1.vref_op) > off_error
-  let off_error = abs(off_start - op1.vref_op)
-end
-if abs(off_end - op1.vref_op) > off_error
-  let off_error = abs(off_end - op1.vref_op)
-end
+* The window's end readings enter the figure (the larger of two is (a + b + |a - b|) / 2), so a window past
+* the run leaves it undefined.
+let off_early_error = abs(off_start - op1.vref_op)
+let off_late_error = abs(off_end - op1.vref_op)
+let off_error = (off_worst + off_early_error + abs(off_worst - off_early_error)) / 2
+let off_error = (off_error + off_late_error + abs(off_error - off_late_error)) / 2
 let off_error_mv = 1000 * off_error
 print off_error_mv
-if abs(off_end - op1.vref_op) < 0.01
+if off_late_error < 0.01
   if vecmax(error) < 0.01
-    let settle_off_us = 0 * off_end
+    let settle_off_us = 0 * off_late_error
   else
     meas tran off_settled when error=0.01 cross=last
     let settle_off_us = 1e6 * off_settled
   end
 else
-  let settle_off_us = 1e6 * time[length(time) - 1]
+  let settle_off_us = 1e6 * time[length(time) - 1] + 0 * off_late_error
 end
 print settle_off_us
 
@@ -62,24 +61,21 @@ let error = abs(v(vref) - op1.vref_op)
 meas tran on_start find v(vref) at=100u
 meas tran on_end find v(vref) at=200u
 meas tran on_worst max error from=100u to=200u
-let on_error = on_worst
-if abs(on_start - op1.vref_op) > on_error
-  let on_error = abs(on_start - op1.vref_op)
-end
-if abs(on_end - op1.vref_op) > on_error
-  let on_error = abs(on_end - op1.vref_op)
-end
+let on_early_error = abs(on_start - op1.vref_op)
+let on_late_error = abs(on_end - op1.vref_op)
+let on_error = (on_worst + on_early_error + abs(on_worst - on_early_error)) / 2
+let on_error = (on_error + on_late_error + abs(on_error - on_late_error)) / 2
 let on_error_mv = 1000 * on_error
 print on_error_mv
-if abs(on_end - op1.vref_op) < 0.01
+if on_late_error < 0.01
   if vecmax(error) < 0.01
-    let settle_on_us = 0 * on_end
+    let settle_on_us = 0 * on_late_error
   else
     meas tran on_settled when error=0.01 cross=last
     let settle_on_us = 1e6 * on_settled
   end
 else
-  let settle_on_us = 1e6 * time[length(time) - 1]
+  let settle_on_us = 1e6 * time[length(time) - 1] + 0 * on_late_error
 end
 print settle_on_us
 .endc
