@@ -13,6 +13,7 @@ from pegref.cells import cell
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 BENCHES = os.path.join(ROOT, "benches", "bandgap")
 KNOWN_LOOP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "known_loop.spice")
+RC_BANDGAP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "rc_bandgap.spice")
 DECKS = ["dcop", "psr", "loop", "startup", "pd", "vdda"]
 SECTIONS = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
 
@@ -178,6 +179,34 @@ def test_loop_margin_on_the_core_falls_with_a_tenth_of_the_miller_capacitor(tmp_
 
 
 # START-UP
+def test_startup_reads_a_known_settling(tmp_path):
+    result, figures = run_bench(tmp_path, "startup", netlists=[open(RC_BANDGAP).read()])
+    assert result.returncode == 0, result.stdout[-3000:]
+
+    # error (VDDA - 1 V) exp(-t / 10 us) from off and 1 V exp(-t / 10 us) from on, largest at 100 us
+    for state, start_v in (("off", 3.3 - 1), ("on", 1.0)):
+        assert only(figures, f"settle_{state}_us") == pytest.approx(10 * math.log(start_v / 0.01), rel=2e-3)
+        assert only(figures, f"{state}_error_mv") == pytest.approx(1000 * start_v * math.exp(-10), rel=0.02)
+
+
+def test_startup_that_never_settles_reads_the_whole_run(tmp_path):
+    netlist = open(RC_BANDGAP).read().replace(".param tau = 10u", ".param tau = 100u")
+    result, figures = run_bench(tmp_path, "startup", netlists=[netlist])
+    assert result.returncode == 0, result.stdout[-3000:]
+    for state, start_v in (("off", 3.3 - 1), ("on", 1.0)):
+        assert only(figures, f"settle_{state}_us") == pytest.approx(200, rel=1e-6)
+        assert only(figures, f"{state}_error_mv") == pytest.approx(1000 * start_v * math.exp(-1), rel=0.02)
+
+
+def test_startup_window_past_the_run_prints_nothing(tmp_path):
+    bench = planted(tmp_path, deck("startup"), replace=[
+        ("meas tran off_end find v(vref) at=200u", "meas tran off_end find v(vref) at=250u"),
+        ("meas tran off_worst max error from=100u to=200u", "meas tran off_worst max error from=100u to=250u")])
+    result, figures = run_bench(tmp_path, "startup", netlists=[open(RC_BANDGAP).read()], bench=bench)
+    assert "off_error_mv" not in figures and "settle_off_us" not in figures
+    assert "on_error_mv" in figures and "settle_on_us" in figures
+
+
 def test_startup_prints_both_states(tmp_path):
     result, figures = run_bench(tmp_path, "startup", timeout=900)
     assert result.returncode == 0, result.stdout[-3000:]

@@ -34,11 +34,11 @@ meas tran off_start find v(vref) at=100u
 meas tran off_end find v(vref) at=200u
 meas tran off_worst max error from=100u to=200u
 * The window's end readings enter the figure (the larger of two is (a + b + |a - b|) / 2), so a window past
-* the run leaves it undefined.
+* the run leaves it undefined. No name is assigned twice, since a failed let keeps the old value.
 let off_early_error = abs(off_start - op1.vref_op)
 let off_late_error = abs(off_end - op1.vref_op)
-let off_error = (off_worst + off_early_error + abs(off_worst - off_early_error)) / 2
-let off_error = (off_error + off_late_error + abs(off_error - off_late_error)) / 2
+let off_window_error = (off_worst + off_early_error + abs(off_worst - off_early_error)) / 2
+let off_error = (off_window_error + off_late_error + abs(off_window_error - off_late_error)) / 2
 let off_error_mv = 1000 * off_error
 print off_error_mv
 if off_late_error < 0.01
@@ -63,8 +63,8 @@ meas tran on_end find v(vref) at=200u
 meas tran on_worst max error from=100u to=200u
 let on_early_error = abs(on_start - op1.vref_op)
 let on_late_error = abs(on_end - op1.vref_op)
-let on_error = (on_worst + on_early_error + abs(on_worst - on_early_error)) / 2
-let on_error = (on_error + on_late_error + abs(on_error - on_late_error)) / 2
+let on_window_error = (on_worst + on_early_error + abs(on_worst - on_early_error)) / 2
+let on_error = (on_window_error + on_late_error + abs(on_window_error - on_late_error)) / 2
 let on_error_mv = 1000 * on_error
 print on_error_mv
 if on_late_error < 0.01
