@@ -167,10 +167,11 @@ def test_loop_margin_on_the_core_falls_with_a_tenth_of_the_miller_capacitor(tmp_
     margin = only(figures, "phase_margin_deg")
     assert only(figures, "ugf_khz") > 0
 
-    # a tenth of the four 30 x 30 um plates, in one plate
+    # a tenth of the plates' area, in one plate
     body = re.search(r"^\.subckt cmim_miller TOP BOT VSSA\n(.*?)^\.ends cmim_miller$", netlist, flags=re.M | re.S)
-    assert body and body[1].count("cap_cmim w=30.0u l=30.0u") == 4
-    side = math.sqrt(4 * 30 * 30 / 10)
+    plates = re.findall(r"^x\S+ TOP BOT cap_cmim w=(\S+)u l=(\S+)u$", body[1], flags=re.M)
+    assert plates and len(plates) == len(body[1].splitlines())
+    side = math.sqrt(sum(float(width) * float(length) for width, length in plates) / 10)
     shrunk = netlist.replace(body[1], f"xc TOP BOT cap_cmim w={side:.3f}u l={side:.3f}u\n")
     (tmp_path / "shrunk").mkdir()
     result, figures = run_bench(tmp_path / "shrunk", "loop", netlists=[shrunk])
