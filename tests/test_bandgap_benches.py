@@ -14,6 +14,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 BENCHES = os.path.join(ROOT, "benches", "bandgap")
 KNOWN_LOOP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "known_loop.spice")
 RC_BANDGAP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "rc_bandgap.spice")
+DROPS_BANDGAP = os.path.join(os.path.dirname(__file__), "cases", "bandgap", "drops_bandgap.spice")
 DECKS = ["dcop", "psr", "loop", "startup", "pd", "vdda"]
 SECTIONS = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
 
@@ -121,6 +122,24 @@ def test_dcop_supply_current_covers_the_branches(tmp_path):
     assert core < idda < 2 * core
 
 
+# I1 over I3 just inside and just past 5 %, either side
+@pytest.mark.parametrize("i1r1_mv, printed", [(84 * 1.049, True), (84 * 1.051, False), (84 * 0.951, True),
+                                             (84 * 0.949, False)])
+def test_dcop_prints_vref_only_where_the_branches_agree(tmp_path, i1r1_mv, printed):
+    array = cell("rppd_bandgap")
+    ladder = array.tap_ohms()[-1] / array.group_ohms()["R1"]
+    netlist = open(DROPS_BANDGAP).read().replace(".param i1r1 = 84m", f".param i1r1 = {i1r1_mv:.6f}m")
+    netlist = netlist.replace(".param ladder = 4.79", f".param ladder = {ladder:.12g}")
+    result, figures = run_bench(tmp_path, "dcop", netlists=[netlist])
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "i1r1_mv") == pytest.approx(i1r1_mv, rel=1e-6)
+    assert only(figures, "i3r1_mv") == pytest.approx(84, rel=1e-6)
+    assert only(figures, "branch_mismatch_pct") == pytest.approx(100 * abs(i1r1_mv / 84 - 1), rel=1e-4)
+    assert ("vref_untrimmed_v" in figures) == printed
+    if printed:
+        assert only(figures, "vref_untrimmed_v") == pytest.approx(1.04)
+
+
 def test_pd_reads_nanoamps(tmp_path):
     bench = planted(tmp_path, deck("pd"), replace=[("print iptat_off_na", "print iptat_off_na\nlet amps = -i(vdda)\nprint amps")])
     result, figures = run_bench(tmp_path, "pd", bench=bench)
@@ -190,13 +209,16 @@ def test_startup_reads_a_known_settling(tmp_path):
         assert only(figures, f"{state}_error_mv") == pytest.approx(1000 * start_v * math.exp(-10), rel=0.02)
 
 
-def test_startup_that_never_settles_reads_the_whole_run(tmp_path):
-    netlist = open(RC_BANDGAP).read().replace(".param tau = 10u", ".param tau = 100u")
+# a slow decay puts the worst error at 100 us, a growing one (negative time constant) at 200 us
+@pytest.mark.parametrize("tau_us, worst_us", [(100, 100), (-100, 200)])
+def test_startup_that_never_settles_reads_the_whole_run(tmp_path, tau_us, worst_us):
+    netlist = open(RC_BANDGAP).read().replace(".param tau = 10u", f".param tau = {tau_us}u")
     result, figures = run_bench(tmp_path, "startup", netlists=[netlist])
     assert result.returncode == 0, result.stdout[-3000:]
     for state, start_v in (("off", 3.3 - 1), ("on", 1.0)):
         assert only(figures, f"settle_{state}_us") == pytest.approx(200, rel=1e-6)
-        assert only(figures, f"{state}_error_mv") == pytest.approx(1000 * start_v * math.exp(-1), rel=0.02)
+        worst_mv = 1000 * start_v * math.exp(-worst_us / tau_us)
+        assert only(figures, f"{state}_error_mv") == pytest.approx(worst_mv, rel=0.02)
 
 
 def test_startup_window_past_the_run_prints_nothing(tmp_path):
