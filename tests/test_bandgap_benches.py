@@ -221,6 +221,20 @@ def test_startup_that_never_settles_reads_the_whole_run(tmp_path, tau_us, worst_
         assert only(figures, f"{state}_error_mv") == pytest.approx(worst_mv, rel=0.02)
 
 
+# the error from off ends just inside or just past 10 mV at 200 us
+@pytest.mark.parametrize("end_mv, settled", [(9.9, True), (10.1, False)])
+def test_startup_settling_band_edge(tmp_path, end_mv, settled):
+    tau_us = 200 / math.log(2300 / end_mv)
+    netlist = open(RC_BANDGAP).read().replace(".param tau = 10u", f".param tau = {tau_us:.9f}u")
+    result, figures = run_bench(tmp_path, "startup", netlists=[netlist])
+    assert result.returncode == 0, result.stdout[-3000:]
+    if settled:
+        assert only(figures, "settle_off_us") == pytest.approx(tau_us * math.log(230), abs=0.2)
+        assert only(figures, "settle_off_us") < 199.9
+    else:
+        assert only(figures, "settle_off_us") == pytest.approx(200, rel=1e-6)
+
+
 def test_startup_window_past_the_run_prints_nothing(tmp_path):
     bench = planted(tmp_path, deck("startup"), replace=[
         ("meas tran off_end find v(vref) at=200u", "meas tran off_end find v(vref) at=250u"),
