@@ -135,6 +135,8 @@ def test_dcop_prints_vref_only_where_the_branches_agree(tmp_path, i1r1_mv, print
     assert only(figures, "i1r1_mv") == pytest.approx(i1r1_mv, rel=1e-6)
     assert only(figures, "i3r1_mv") == pytest.approx(84, rel=1e-6)
     assert only(figures, "branch_mismatch_pct") == pytest.approx(100 * abs(i1r1_mv / 84 - 1), rel=1e-4)
+    assert only(figures, "idda_ua") == pytest.approx(1e6 * 3.3 / 330e3 + 3, rel=1e-6)
+    assert only(figures, "iptat_ua") == pytest.approx(3, rel=1e-6)
     assert ("vref_untrimmed_v" in figures) == printed
     if printed:
         assert only(figures, "vref_untrimmed_v") == pytest.approx(1.04)
@@ -149,6 +151,12 @@ def test_pd_reads_nanoamps(tmp_path):
 
 
 # SUPPLY REJECTION
+def test_psr_reads_a_known_rejection(tmp_path):
+    result, figures = run_bench(tmp_path, "psr", netlists=[open(DROPS_BANDGAP).read()])
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "psr_1khz_db") == pytest.approx(20 * math.log10(1e-3 / abs(1 + 0.1j)), abs=0.01)
+
+
 def test_psr_prints_its_figure(tmp_path):
     result, figures = run_bench(tmp_path, "psr", vdd=1.65)
     assert result.returncode == 0, result.stdout[-3000:]
