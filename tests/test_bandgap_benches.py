@@ -59,6 +59,14 @@ def known_loop(frequency):
     return gain
 
 
+def held_drops(i1r1_mv=84):
+    """tests/cases/bandgap/drops_bandgap.spice with branch 1 at i1r1_mv and the drawn ladder ratio."""
+    array = cell("rppd_bandgap")
+    ladder = array.tap_ohms()[-1] / array.group_ohms()["R1"]
+    netlist = open(DROPS_BANDGAP).read().replace(".param i1r1 = 84m", f".param i1r1 = {i1r1_mv:.6f}m")
+    return netlist.replace(".param ladder = 4.79", f".param ladder = {ladder:.12g}")
+
+
 def crossing(function, low=1e3, high=1e9):
     """Frequency where a falling function of frequency crosses zero, by bisection on a log scale."""
     for _ in range(200):
@@ -126,11 +134,7 @@ def test_dcop_supply_current_covers_the_branches(tmp_path):
 @pytest.mark.parametrize("i1r1_mv, printed", [(84 * 1.049, True), (84 * 1.051, False), (84 * 0.951, True),
                                              (84 * 0.949, False)])
 def test_dcop_prints_vref_only_where_the_branches_agree(tmp_path, i1r1_mv, printed):
-    array = cell("rppd_bandgap")
-    ladder = array.tap_ohms()[-1] / array.group_ohms()["R1"]
-    netlist = open(DROPS_BANDGAP).read().replace(".param i1r1 = 84m", f".param i1r1 = {i1r1_mv:.6f}m")
-    netlist = netlist.replace(".param ladder = 4.79", f".param ladder = {ladder:.12g}")
-    result, figures = run_bench(tmp_path, "dcop", netlists=[netlist])
+    result, figures = run_bench(tmp_path, "dcop", netlists=[held_drops(i1r1_mv)])
     assert result.returncode == 0, result.stdout[-3000:]
     assert only(figures, "i1r1_mv") == pytest.approx(i1r1_mv, rel=1e-6)
     assert only(figures, "i3r1_mv") == pytest.approx(84, rel=1e-6)
@@ -143,21 +147,26 @@ def test_dcop_prints_vref_only_where_the_branches_agree(tmp_path, i1r1_mv, print
 
 
 def test_pd_reads_nanoamps(tmp_path):
-    bench = planted(tmp_path, deck("pd"), replace=[("print iptat_off_na", "print iptat_off_na\nlet amps = -i(vdda)\nprint amps")])
-    result, figures = run_bench(tmp_path, "pd", bench=bench)
+    result, figures = run_bench(tmp_path, "pd", netlists=[held_drops()])
     assert result.returncode == 0, result.stdout[-3000:]
-    assert only(figures, "idda_off_na") == pytest.approx(1e9 * only(figures, "amps"), rel=1e-6)
+    assert only(figures, "idda_off_na") == pytest.approx(1e9 * 3.3 / 330e3 + 3000, rel=1e-6)
+    assert only(figures, "iptat_off_na") == pytest.approx(3000, rel=1e-6)
+
+
+def test_pd_prints_on_the_block(tmp_path):
+    result, figures = run_bench(tmp_path, "pd")
+    assert result.returncode == 0, result.stdout[-3000:]
     assert only(figures, "idda_off_na") > 0
 
 
 # SUPPLY REJECTION
 def test_psr_reads_a_known_rejection(tmp_path):
-    result, figures = run_bench(tmp_path, "psr", netlists=[open(DROPS_BANDGAP).read()])
+    result, figures = run_bench(tmp_path, "psr", netlists=[held_drops()])
     assert result.returncode == 0, result.stdout[-3000:]
     assert only(figures, "psr_1khz_db") == pytest.approx(20 * math.log10(1e-3 / abs(1 + 0.1j)), abs=0.01)
 
 
-def test_psr_prints_its_figure(tmp_path):
+def test_psr_prints_on_the_block(tmp_path):
     result, figures = run_bench(tmp_path, "psr", vdd=1.65)
     assert result.returncode == 0, result.stdout[-3000:]
     assert only(figures, "psr_1khz_db") < 0
@@ -252,7 +261,7 @@ def test_startup_window_past_the_run_prints_nothing(tmp_path):
     assert "on_error_mv" in figures and "settle_on_us" in figures
 
 
-def test_startup_prints_both_states(tmp_path):
+def test_startup_prints_both_states_on_the_block(tmp_path):
     result, figures = run_bench(tmp_path, "startup", timeout=900)
     assert result.returncode == 0, result.stdout[-3000:]
     for state in ("off", "on"):
@@ -273,19 +282,38 @@ def test_startup_cut_reads_bad(tmp_path):
 
 
 # LINE SWEEP
-def test_vdda_table_feeds_the_post_command(tmp_path):
-    result, figures = run_bench(tmp_path, "vdda")
-    assert result.returncode == 0, result.stdout[-3000:]
-    assert figures == {}
-    rows = (tmp_path / "vdda.dat").read_text().split("\n")
-    rows = [row.split() for row in rows if row.strip()]
+def read_table(folder):
+    rows = [row.split() for row in (folder / "vdda.dat").read_text().split("\n") if row.strip()]
     assert len(rows) == 166 and {len(row) for row in rows} == {8}
     assert float(rows[0][0]) == pytest.approx(3.3) and float(rows[-1][0]) == pytest.approx(1.65)
+    return rows
 
-    post = subprocess.run([sys.executable, "-m", "pegref.analysis.vdda", str(tmp_path / "vdda.dat")], cwd=ROOT,
+
+def post(folder):
+    return subprocess.run([sys.executable, "-m", "pegref.analysis.vdda", str(folder / "vdda.dat")], cwd=ROOT,
                           capture_output=True, text=True, timeout=60)
-    assert post.returncode == 0, post.stderr
-    assert re.search(r"^vref_change_mv = \S+$", post.stdout, flags=re.M)
+
+
+def test_vdda_table_feeds_the_post_command(tmp_path):
+    result, figures = run_bench(tmp_path, "vdda", netlists=[held_drops()])
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert figures == {}
+    rows = read_table(tmp_path)
+
+    # columns: VDDA, VREF, I1 R1, I3 R1, each after the sweep
+    assert [float(word) for word in rows[0][1::2]] == pytest.approx([3.3, 1.04, 0.084, 0.084], rel=1e-6)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(re.search(r"^vref_change_mv = (\S+)$", done.stdout, flags=re.M)[1]) == pytest.approx(1.65, rel=1e-3)
+
+
+def test_vdda_prints_on_the_block(tmp_path):
+    result, figures = run_bench(tmp_path, "vdda")
+    assert result.returncode == 0, result.stdout[-3000:]
+    read_table(tmp_path)
+    done = post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert re.search(r"^vref_change_mv = \S+$", done.stdout, flags=re.M)
 
 
 # MISSING CELL
