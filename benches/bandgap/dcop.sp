@@ -19,7 +19,7 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 * From the kit model's terms at res_typ (as benches/primitives/rppd.sp); tests/test_bandgap_benches.py
 * holds them to pegref.cells.
 .param unit = {260 * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
-.param trim = {260 * 10.5 / (3.86 + 0.012) + 2 * 35 / 3.86}
+.param trim = {260 * 10.5 / (3.88 + 0.012) + 2 * 35 / 3.88}
 .csparam rl_over_r1 = {18 / 10}
 .csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
 
