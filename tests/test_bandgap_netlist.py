@@ -10,7 +10,8 @@ def subcircuits(text):
     """Name: (ports, body lines) of every subcircuit in a netlist."""
     found = {}
     for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, flags=re.M | re.S):
-        found[match.group(1)] = (match.group(2).split(), [line for line in match.group(3).splitlines() if line])
+        lines = [line for line in match.group(3).splitlines() if line and not line.startswith(".nodeset ")]
+        found[match.group(1)] = (match.group(2).split(), lines)
     return found
 
 
@@ -111,3 +112,13 @@ def test_a_cell_whose_ports_no_longer_fit_is_refused():
 def test_unknown_block_is_refused():
     with pytest.raises(KeyError):
         block("noblock")
+
+
+@pytest.mark.parametrize("name", ["bandgap", "bandgap_core"])
+def test_nodesets_start_only_the_thermal_nodes(name):
+    text = block(name).netlist()
+    nodesets = re.findall(r"^\.nodeset (.*)$", text, flags=re.M)
+    array = subcircuits(text)["npn_m4n24"][1]
+    expected = {f"v(xnpn.{line.split()[0]}.t)=0" for line in array}
+    assert len(nodesets) == len(array) == 150
+    assert set(nodesets) == expected
