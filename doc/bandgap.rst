@@ -111,3 +111,16 @@ What is open
 - The Miller capacitor search (fewest 30 um units with 60 degrees at every point) is in the code but has not completed a run. The drawn 5.42 pF is the plan's value.
 - Supply rejection was not run, nor the loop at slow_cold 3.3 V.
 - The zero-slope code of the middle tap (the sizing code reads it from every tap at 17 and 37 C) has not run on the final cells. From the device slopes the middle tap sits about 1.4 trim steps above zero slope.
+
+Operating points in the benches
+-------------------------------
+
+The benches of ``benches/bandgap/`` start every operating point from ngspice's default guess, as signoff runs them. In ``signoff run signoff/bandgap.toml`` on this branch only power_down_current passed, because every operating point with EN high failed with a NaN in the HBT temperature limiting, followed by singular matrices at the rppd ladder's inner nodes.
+
+Single ``dcop`` runs on 25 December 2026 separated the causes:
+
+- With ``selft=0`` on every npn13G2 of the netlist, the operating point converged at typical 3.3 V (19.40 uA, VREF 1.045793 V) and at typical 1.65 V (18.91 uA, VREF 1.045593 V). Self-heating is the kit's default and stays on in every signed-off run, so this was a probe only.
+- The block netlist now starts the thermal node of every npn13G2 at the ambient (``.nodeset v(xnpn.<instance>.t)=0``, 150 lines). With that alone, typical 3.3 V converged on 1.045747 V and 19.40 uA with self-heating on. Typical 1.65 V, and slow_cold and fast_hot at both supplies, still failed the same way, with itl1 = 1000, gminsteps = 200, srcsteps = 200, gmin = 1e-10 or gear each tried once at typical 1.65 V.
+- A ``.nodeset`` of the 40 named nets of the block alone, from the self-heating-off solution, did not converge at typical 3.3 V.
+
+The next step is to chain each bench's operating point from a solved neighbour (a dc sweep of VDDA down from 3.3 V, or the nodeset chain of H11), and to find which HBT iterate drives the temperature limiting to NaN.
