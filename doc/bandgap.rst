@@ -121,6 +121,7 @@ Single ``dcop`` runs on 25 December 2026 separated the causes:
 
 - With ``selft=0`` on every npn13G2 of the netlist, the operating point converged at typical 3.3 V (19.40 uA, VREF 1.045793 V) and at typical 1.65 V (18.91 uA, VREF 1.045593 V). Self-heating is the kit's default and stays on in every signed-off run, so this was a probe only.
 - The block netlist now starts the thermal node of every npn13G2 at the ambient (``.nodeset v(xnpn.<instance>.t)=0``, 150 lines). With that alone, typical 3.3 V converged on 1.045747 V and 19.40 uA with self-heating on. Typical 1.65 V, and slow_cold and fast_hot at both supplies, still failed the same way, with itl1 = 1000, gminsteps = 200, srcsteps = 200, gmin = 1e-10 or gear each tried once at typical 1.65 V.
+- A ``dc`` sweep of VDDA from 3.3 V down to 1.65 V at typical failed its first point with the same NaN, although the single operating point at 3.3 V converged from the thermal nodesets.
 - A ``.nodeset`` of the 40 named nets of the block alone, from the self-heating-off solution, did not converge at typical 3.3 V.
 
 The next step is to chain each bench's operating point from a solved neighbour (a dc sweep of VDDA down from 3.3 V, or the nodeset chain of H11), and to find which HBT iterate drives the temperature limiting to NaN.
