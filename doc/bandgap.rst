@@ -123,5 +123,6 @@ Single ``dcop`` runs on 25 December 2026 separated the causes:
 - The block netlist now starts the thermal node of every npn13G2 at the ambient (``.nodeset v(xnpn.<instance>.t)=0``, 150 lines). With that alone, typical 3.3 V converged on 1.045747 V and 19.40 uA with self-heating on. Typical 1.65 V, and slow_cold and fast_hot at both supplies, still failed the same way, with itl1 = 1000, gminsteps = 200, srcsteps = 200, gmin = 1e-10 or gear each tried once at typical 1.65 V.
 - A ``dc`` sweep of VDDA from 3.3 V down to 1.65 V at typical failed its first point with the same NaN, although the single operating point at 3.3 V converged from the thermal nodesets.
 - A ``.nodeset`` of the 40 named nets of the block alone, from the self-heating-off solution, did not converge at typical 3.3 V.
+- At typical 1.65 V even a ``.nodeset`` of all 673 nets from the self-heating-off solution at 1.65 V (thermal nodes at 0) failed with the same NaN, while the same full nodeset converged at 3.3 V. So the failure at 1.65 V is not a poor starting point alone.
 
 The next step is to chain each bench's operating point from a solved neighbour (a dc sweep of VDDA down from 3.3 V, or the nodeset chain of H11), and to find which HBT iterate drives the temperature limiting to NaN.
