@@ -1,4 +1,4 @@
-bandgap: VREF and branch currents over VDDA from 3.3 down to 1.65 V
+bandgap: VREF and branch currents over VDDA from 1.65 to 3.3 V
 
 * SUPPLY SWEPT, ENABLE AND CODE 8 FOLLOWING IT
 vdda vdda 0 {vdd}
@@ -22,10 +22,15 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 .csparam rl_over_r1 = {18 / 10}
 .csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
 
+* SWEEP FROM THE CORNER'S SUPPLY
+* The first point is solved from the seed, which settles at the corner's own supply, and every other point from
+* its neighbour, so the sweep runs from {vdd} to the other end of 1.65 to 3.3 V.
+.csparam sweep_start = {vdd}
+.csparam sweep_stop = {vdd > 2.475 ? 1.65 : 3.3}
+.csparam sweep_step = {vdd > 2.475 ? -0.01 : 0.01}
+
 .control
-* from the top down: each point starts from its neighbour's solution, and the first one from the supply
-* at which the start-up has the most headroom
-dc vdda 3.3 1.65 -0.01
+dc vdda $&sweep_start $&sweep_stop $&sweep_step
 
 * branch currents times R1, from the drops
 let i2r1 = v(xdut.y) - v(xdut.c2)

@@ -128,15 +128,18 @@ class NpnArray:
         return names + ["VSSA"]
 
     def netlist(self):
-        """The subcircuit, written from the parameters alone."""
+        """The subcircuit, written from the parameters alone.
+
+        The dummies are drawn but not netlisted. Their four terminals all sit on VSSA, so LVS drops them from the
+        layout's netlist, and ngspice 45 cannot solve them: it starts every npn13G2 at its critical junction voltage,
+        and a device whose base is held at its emitter then never converges without gmin stepping, which the
+        bandgap's own operating point does not survive."""
         lines = [f".subckt {self.name} {' '.join(self.ports())}"]
         device = f"{MODEL} Nx=1 le={self.emitter_length_um}u we={EMITTER_WIDTH_UM}u"
         for (row, column), group in sorted(self.sites().items()):
             if group:
                 collector, emitter = f"C{group}", f"E{group}"
                 lines.append(f"xq{group}_r{row}c{column} {collector} {collector} {emitter} VSSA {device}")
-            else:
-                lines.append(f"xdummy_r{row}c{column} VSSA VSSA VSSA VSSA {device}")
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 

@@ -1,0 +1,24 @@
+bandgap: state after a supply ramp, the seed of every operating point of the bandgap benches
+
+* SUPPLY RAMP, ENABLE AND CODE 8
+vdda vdda 0 pwl(0 0 10u {vdd})
+een en 0 vdda 0 1
+etrim3 trim3 0 vdda 0 1
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+* BLOCK AND LOADS
+xdut vdda 0 vref iptat en trim3 trim2 trim1 trim0 bandgap
+cload vref 0 5p
+viptat iptat sink 0
+xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
+
+.control
+* Only the last microsecond is kept, since the table holds every node and device-internal node.
+tran 0.1u 70u 69u 0.5u
+set wr_vecnames
+set wr_singlescale
+wrdata seed.dat all
+.endc
+.end

@@ -1,0 +1,171 @@
+"""Run a bench deck from a full .nodeset of a settled power-up.
+
+ngspice 45 finds no operating point of the bandgap from scratch at most corners: Newton, gmin and source stepping
+all fail on the amplifier's output node and the rppd segments' inner nodes, and source stepping stalls below 0.2 V
+of supply, where every device is off. A transient from a supply ramp settles at every corner, and an operating point
+started from a .nodeset of its last point converges. So a command bench runs two decks: the seed deck, whose control
+script ends in `wrdata seed.dat all` with wr_vecnames and wr_singlescale set, and then the bench deck with every node
+voltage of that last point as a .nodeset. The nodesets only choose where Newton starts, so the bench's operating
+points are solved as in any other deck, and a failed one still voids the run (the fallback stays off).
+
+Even from the seed, the first Newton iteration fails at most corners: ngspice starts every npn13G2 at its critical
+junction voltage, and the array's dummies, whose terminals all sit on VSSA, then never converge without gmin
+stepping, while the whole circuit's dynamic gmin stepping fails at typical and fast_hot. So the bench deck is run
+with each of a fixed list of stepping options in turn, and the first run in which no analysis fails gives the
+figures. Every attempt solves the same equations at the same tolerances, and the log names the one that ran.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+SEED_TABLE = "seed.dat"
+
+# STEPPING OPTIONS, TRIED IN THIS ORDER
+ATTEMPTS = (
+    "gminsteps=1",  # ngspice's default: dynamic and true gmin stepping, then source stepping
+    "gminsteps=50",  # spice3 gmin stepping, then source stepping
+    "gminsteps=0",  # source stepping alone
+)
+
+# ngspice reports a failed analysis in these words and still exits 0 in batch mode
+FAILED = re.compile(r"simulation\(s\) aborted|DC solution failed|doAnalyses:|Simulation interrupted|"
+                    r"incomplete or empty netlist|no simulations run", re.IGNORECASE)
+
+
+class SeedError(RuntimeError):
+    """A seed or bench run that cannot be used."""
+
+
+def read_deck(path):
+    """Title line and body of a plain ngspice deck."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SeedError(f"no deck {path}")
+    lines = path.read_text(encoding="utf-8").splitlines()
+    if not lines or not lines[0].strip():
+        raise SeedError(f"{path} has no title line")
+    if not any(line.strip().lower() == ".end" for line in lines):
+        raise SeedError(f"{path} has no .end line")
+    return lines[0], lines[1:]
+
+
+def compose(title, includes, body):
+    return "\n".join([title, *(f".include {path}" for path in includes), *body]) + "\n"
+
+
+def seed_nodes(path):
+    """Node voltages of the last row of a wrdata table written with wr_vecnames and wr_singlescale.
+
+    Device-internal nodes (names with #) and branch currents are left out, since ngspice creates those after it
+    reads the .nodeset lines."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise SeedError(f"no seed table {path}")
+    rows = [line.split() for line in path.read_text(encoding="ascii", errors="replace").splitlines() if line.strip()]
+    if len(rows) < 2:
+        raise SeedError(f"{path} holds no point")
+    names, last = rows[0], rows[-1]
+    if names[0] != "time":
+        raise SeedError(f"{path} does not start with the time scale (wr_vecnames and wr_singlescale unset?)")
+    if len(last) != len(names):
+        raise SeedError(f"{path}: the last row has {len(last)} columns against {len(names)} names")
+    nodes = {}
+    for name, field in zip(names[1:], last[1:]):
+        try:
+            value = float(field)
+        except ValueError:
+            raise SeedError(f"{path}: {name} reads {field!r}, not a number") from None
+        if not math.isfinite(value):
+            raise SeedError(f"{path}: {name} reads {field}")
+        if "#" in name:
+            continue
+        match = re.fullmatch(r"v\((.+)\)", name)
+        nodes[match.group(1) if match else name] = value
+    if not nodes:
+        raise SeedError(f"{path} holds no node voltage")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset v({name})={value:.12g}" for name, value in nodes.items()]
+
+
+def run(deck, folder, log):
+    """ngspice -b on one deck in the run folder; its whole output, or SeedError when an analysis failed."""
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    failed = [line.strip() for line in output.splitlines() if FAILED.search(line)]
+    if result.returncode != 0 or failed:
+        reason = failed[0] if failed else f"ngspice returned {result.returncode}"
+        raise SeedError(f"{deck.name}: {reason} (see {log})")
+    return output
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pegref.analysis.seeded", description=__doc__.splitlines()[0])
+    parser.add_argument("seed", help="deck that settles the block and writes seed.dat")
+    parser.add_argument("bench", help="bench deck run from the seed's node voltages")
+    parser.add_argument("--post", help="shell command run after the bench in the project's root, as signoff's post "
+                        "for a deck (signoff takes no post with a command); its figures follow the bench's")
+    args = parser.parse_args(argv)
+
+    try:
+        environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
+        missing = [name for name, value in environment.items() if not value]
+        if missing:
+            raise SeedError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
+        folder = pathlib.Path(environment["DIR"])
+        includes = [environment["HEADER"], environment["NETLIST"]]
+
+        # SEED
+        title, body = read_deck(args.seed)
+        seed_deck = folder / "seed.sp"
+        seed_deck.write_text(compose(title, includes, body))
+        table = folder / SEED_TABLE
+        table.unlink(missing_ok=True)
+        run(seed_deck, folder, folder / "seed.log")
+        nodes = seed_nodes(table)
+        (folder / "seed.inc").write_text("\n".join(nodeset_lines(nodes)) + "\n")
+        print(f"seeded: {len(nodes)} node voltages from {args.seed}", file=sys.stderr)
+
+        # BENCH
+        title, body = read_deck(args.bench)
+        failures = []
+        for number, options in enumerate(ATTEMPTS, start=1):
+            bench_deck = folder / f"bench{number}.sp"
+            bench_deck.write_text(compose(title, [*includes, str(folder / "seed.inc")], [f".option {options}", *body]))
+            try:
+                output = run(bench_deck, folder, folder / f"bench{number}.log")
+            except SeedError as error:
+                failures.append(str(error))
+                print(f"seeded: attempt {number} ({options}) failed: {error}", file=sys.stderr)
+                continue
+            print(f"seeded: attempt {number} ({options}) ran", file=sys.stderr)
+            break
+        else:
+            raise SeedError(f"every attempt failed: {'; '.join(failures)}")
+    except SeedError as error:
+        print(f"seeded: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(output)
+    sys.stdout.flush()
+
+    # POST
+    if args.post:
+        result = subprocess.run(args.post, shell=True, capture_output=True, text=True)
+        sys.stdout.write(result.stdout)
+        sys.stderr.write(result.stderr)
+        if result.returncode != 0:
+            print(f"seeded: post command returned {result.returncode}: {args.post}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
