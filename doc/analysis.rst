@@ -91,3 +91,78 @@ Tests
 The table in ``tests/cases/analysis/wrdata_vdda.dat`` was written by ngspice 45 from the deck beside it, ``wrdata_vdda.sp``, in which diodes and resistors stand in for the bandgap. A test runs the deck again and compares the output with the committed table byte for byte, and another runs the command on it.
 
 We have not run the checks on a bandgap sweep, because the bandgap netlist and its ``vdda`` bench are not built yet.
+
+Temperature curve
+=================
+
+``pegref.analysis.temp`` is the ``post`` command of the ``temp`` bench. It reads the bench's binary raw file with spicelib's raw reader (``spicelib.RawRead``), runs the point checks and the hop rules of ``pegref.analysis.sweep`` over the whole curve, finds the extrema of VREF from -40 to 125 C again with numpy and compares them with the ones that the control script wrote::
+
+    .venv/bin/python -m pegref.analysis.temp "$SIGNOFF_DIR/temp.raw" "$SIGNOFF_DIR/extrema.txt"
+
+====================  ==============================================================  ================================
+figure                what                                                            row
+====================  ==============================================================  ================================
+``drift_ppm``         box drift over -40 to 125 C, in ppm/C                           drift, drift_mismatch
+``numpy_gap_uv``      the larger of \|numpy max - script max\| and \|numpy min -      extrema_agreement
+                      script min\|, in uV
+``largest_step_mv``   largest VREF step between neighbouring points of the curve      printed
+====================  ==============================================================  ================================
+
+The drift is (max - min) / (VREF at 27 C x 165 C) x 1e6, with the extrema taken over the points from -40 to 125 C. We use VREF at 27 C as the reference because the plan's Benches section defines the box method that way, and it is also the nominal VREF of the lab document's Test Bench 2, whose specifications hold at 27 C unless stated otherwise. A chain stepped from -40 C by more than one degree has no point at 27 C, so VREF is then interpolated linearly between the two points around it. The detail log says which of the two was used.
+
+The figures, the exit status and the detail lines follow the ``vdda`` command. Every detail line on standard error starts with ``temp:``, and spicelib's own warnings are passed on with the prefix ``temp: spicelib:``.
+
+The raw file and the extrema file
+---------------------------------
+
+In our tests spicelib 1.6.4 reads both kinds of file that ngspice 45 writes with ``write`` and returns the same doubles that the file holds. One is the plot of a ``dc temp`` sweep, whose scale is ``temp-sweep``. The other is a curve assembled from single operating points, given a scale vector named ``temp`` with ``setscale`` and written back. The command needs exactly one real plot with one of these scales and the vectors ``vref``, ``i1r1`` and ``i3r1``, and ignores any other vectors. spicelib ignores bytes after the last plot, so the command also checks that the file is exactly as long as its header announces.
+
+``extrema.txt`` holds exactly two lines of the form ``name = value``, ``vref_max_v`` and ``vref_min_v`` in V, as ngspice's ``print`` writes them. The order does not matter and blank lines are skipped.
+
+Both ends of the interval, -40 and 125 C, must be points of the curve (within 1e-6 C). A curve that starts above -40 C or ends below 125 C, or whose grid steps past either end, is refused rather than clipped, because ngspice's own measures clip such an interval without a word (design review, H12). A curve that reaches past the interval is accepted, its outer points are checked for hops and branch agreement, and they are left out of the extrema.
+
+The command exits with status 2, and prints no figure, on:
+
+- a missing or empty raw file, one that spicelib cannot read, one with other than one plot, an ASCII raw file, complex vectors, or a length or vector count that differs from the header
+- a scale other than ``temp-sweep`` or ``temp``, or a missing ``vref``, ``i1r1`` or ``i3r1``
+- any of the unusable curves of ``pegref.analysis.sweep`` (a value that is not finite, a scale that is not strictly monotonic or not evenly spaced, fewer than 3 points)
+- an interval that does not lie inside the curve, or VREF at 27 C that is not positive
+- a missing, empty or non-ASCII extrema file, a line of another form, a value that is not a plain decimal number, a missing, repeated or unknown name
+
+It exits with status 1, and prints no figure, when a point is rejected or a hop is found.
+
+Trim figures and trim choice
+============================
+
+``pegref.analysis.trim`` takes VREF at each of the 16 trim codes at 27 C. It gives the figures of the ``trim`` rows and picks the code that the production rule would program. As a command it reads ``vref_code0`` to ``vref_code15`` as ``name = value`` lines, each exactly once and in any order, and prints the figures::
+
+    .venv/bin/python -m pegref.analysis.trim "$SIGNOFF_DIR/trim.txt" [--target 1.042] [--monotonic]
+
+=================  ===============================================================  ==============
+figure             what                                                             row
+=================  ===============================================================  ==============
+``range_mv``       VREF at code 15 minus VREF at code 0                             trim_range
+``max_step_mv``    largest step between neighbouring codes                          trim_step
+``min_step_mv``    smallest step between neighbouring codes                         trim_monotonic
+``trim_code``      the chosen code, printed only with ``--target``                  printed
+=================  ===============================================================  ==============
+
+Steps are signed in the ladder's direction, which is upwards when code 15 lies at or above code 0. A step against that direction is negative and fails trim_monotonic. Note that a ladder falling from code 0 to code 15 gives a negative ``range_mv``, because the row defines the range as code 15 minus code 0.
+
+The choice is the code whose VREF lies nearest the target. Two codes whose distances from the target differ by at most 1 nV count as equally near, and the lower code is picked. The tolerance keeps a tie written in decimal (1.040 and 1.042 V around 1.041 V) a tie after binary rounding. With ``--monotonic`` (``monotonic=True`` in ``choose``) a ladder with a flat or reversed step is refused. Without it the choice is made on any ladder, and the figures are always printed, so that a reversed step reaches the row as a negative ``min_step_mv``. Fewer or more than 16 values, a value that is not finite, a missing or garbled file and a repeated or unknown name exit with status 2.
+
+Tests of the temperature curve and the trim
+===========================================
+
+``tests/test_temp_analysis.py`` (113 cases) and ``tests/test_trim_choice.py`` (62 cases) pass.
+
+- Two decks in ``tests/cases/temp/``, in which diodes at 10 uA stand in for the bandgap's branches, are run by ngspice 45 inside the tests, because raw files are not committed. ``diode_sweep.sp`` is a ``dc temp`` sweep at 1 C steps, and ``diode_chain.sp`` assembles 34 single points at 5 C steps into a plot with the scale ``temp``. The command passes on both, and its drift equals the one computed from the file's own doubles (read without spicelib). spicelib returns exactly those doubles, and an ASCII raw file from the same deck is refused.
+- The synthetic raw files of the other tests are written in the layout of ngspice 45, and a test compares the writer's output with both decks' files byte for byte, apart from the date line.
+- One drift figure is worked by hand in the test from six VREF points that ngspice printed for the sweep deck at 33 C steps (15.6388 ppm/C, with VREF at 27 C interpolated between 26 and 59 C). Another test runs the deck at those steps and compares the file with the printed points.
+- Six skewed curves, with the maximum at the cold end, at the hot end or inside, and the minimum likewise, in both sweep directions, give the expected drift and extrema. Swapped script extrema give a gap of max - min, and the gap is the larger of the two differences in either order.
+- A hop of 10 mV or 0.45 V at the first, middle and last step fails. The hop floor (1.001 and 0.999 times, both signs), the branch tolerance (1.002 and 0.998 times, either branch the larger) and the branch floor (0.999 and 1.001 times) are each tested just past and just inside through the command, as is a transient fallback point at either end.
+- Six curves that do not reach -40 or 125 C as a point fail, and four that hold both ends (at 1, 0.5 and 5 C steps, two reaching past them) pass.
+- Every refused input listed above is tested, including truncated and padded files, headers with a wrong point or vector count, two plots and a scale of another analysis.
+- The trim choice is tested for the nearest code with the nearer code on either side, an exact tie, a decimal tie in both ladder directions, the tie tolerance at 1.2 and 0.8 times, targets past the ladder, and refused ladders. The figures are tested with the largest and smallest step at either end, with a reversed step at the start, middle and end, and on a falling ladder.
+
+We have not run either command on a bandgap curve, because the ``temp`` and ``trim`` benches do not exist yet.
