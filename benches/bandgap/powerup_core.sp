@@ -15,6 +15,11 @@ xdut vdda 0 vref iptat en trim3 trim2 trim1 trim0 lpo lpi bandgap_core
 vprobe lpi lpo dc 0
 iprobe 0 lpo dc 0
 cload vref 0 5p
+
+* KICK
+* A bench current into X lifts the core off its zero-current state whatever the block's own start-up does,
+* so the seed is the operating point the design is meant to hold, and only the startup bench judges the start-up.
+ikick 0 xdut.x pwl(0 0 12u 0 12.1u 1u 17u 1u 17.1u 0)
 viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 

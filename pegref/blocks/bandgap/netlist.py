@@ -99,18 +99,10 @@ class BandgapBlock:
             lines.append(f"{instance} {' '.join(connections[port] for port in ports)} {name}")
         return lines
 
-    def thermal_nodesets(self):
-        """A start for the self-heating node t of every npn13G2 of the array, at the ambient."""
-        text = self.primitive("npn_m4n24").netlist()
-        return [f".nodeset v(xnpn.{name}.t)=0" for name in re.findall(r"^(x\S+) ", text, flags=re.M)]
-
     def netlist(self):
         """Every primitive subcircuit the block uses, then the block's own."""
         parts = [self.primitive(name).netlist() for name in self.cells()]
-        # From ngspice's default start of 0 V on every node, Newton drove the kit's HBT temperature limiting
-        # to NaN and no operating point of the block converged; the rise at these currents is microkelvin.
-        own = [f".subckt {self.name} {' '.join(self.ports())}", *self.instance_lines(),
-               *self.thermal_nodesets(), f".ends {self.name}"]
+        own = [f".subckt {self.name} {' '.join(self.ports())}", *self.instance_lines(), f".ends {self.name}"]
         return "".join(parts) + "\n".join(own) + "\n"
 
 
