@@ -2,7 +2,7 @@ bandgap: settling from both forced states against the unforced operating point
 
 * SUPPLY, ENABLE AND CODE 8
 vdda vdda 0 {vdd}
-een en 0 vdda 0 1
+ven en 0 dc {vdd} pwl(0 {(1 - off) * vdd} 10n {vdd})
 etrim3 trim3 0 vdda 0 1
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
@@ -16,9 +16,12 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
 * FORCED STATES
 * off = 1: upper bus at VDDA and lower bus at 0 V; off = 0: the reverse. The operating point ignores .ic,
-* and the transient's own initial point holds both nodes there and lets go at 0 s, since uic is not given.
+* and the transient's own initial point holds these nodes there and lets go at 0 s, since uic is not given.
+* The amplifier's output goes with them (at VDDA the second stage is off). From off, EN also starts low and
+* rises in 10 ns: with the tail off, the amplifier's inner nodes hang between off devices, and at slow_cold and
+* 3.3 V ngspice found no initial point for them until the enable switches held them.
 .param off = 1
-.ic v(xdut.bus)={off * vdd} v(xdut.bn)={(1 - off) * vdd}
+.ic v(xdut.bus)={off * vdd} v(xdut.bn)={(1 - off) * vdd} v(xdut.o1)={off * vdd}
 
 .control
 op
