@@ -115,14 +115,16 @@ What is open
 Operating points in the benches
 -------------------------------
 
-The benches of ``benches/bandgap/`` start every operating point from ngspice's default guess, as signoff runs them. In ``signoff run signoff/bandgap.toml`` on this branch only power_down_current passed, because every operating point with EN high failed with a NaN in the HBT temperature limiting, followed by singular matrices at the rppd ladder's inner nodes.
+ngspice 45 finds no operating point of this block from its default guess. Two things stack up.
 
-Single ``dcop`` runs on 25 December 2026 separated the causes:
+- The kit's npn13G2 cannot be solved by plain Newton iterations when its base is held at its emitter. ngspice starts every VBIC device at its critical junction voltage (about 18 mA), and a lone npn13G2 with all four terminals on ground needs gmin stepping at 27 C, with self-heating on or off. The array's 46 dummies are such devices, so every operating point of the block fell back on gmin and source stepping, and those fail on the amplifier's output o1: with the core off, o1 hangs between two devices carrying leakage only, and source stepping stalled below 0.15 V of VDDA at every corner.
+- From any start far from the solution, the loop's gain and the self-biased cells send Newton to NaN in the HBT temperature limiting.
 
-- With ``selft=0`` on every npn13G2 of the netlist, the operating point converged at typical 3.3 V (19.40 uA, VREF 1.045793 V) and at typical 1.65 V (18.91 uA, VREF 1.045593 V). Self-heating is the kit's default and stays on in every signed-off run, so this was a probe only.
-- The block netlist now starts the thermal node of every npn13G2 at the ambient (``.nodeset v(xnpn.<instance>.t)=0``, 150 lines). With that alone, typical 3.3 V converged on 1.045747 V and 19.40 uA with self-heating on. Typical 1.65 V, and slow_cold and fast_hot at both supplies, still failed the same way, with itl1 = 1000, gminsteps = 200, srcsteps = 200, gmin = 1e-10 or gear each tried once at typical 1.65 V.
-- A ``dc`` sweep of VDDA from 3.3 V down to 1.65 V at typical failed its first point with the same NaN, although the single operating point at 3.3 V converged from the thermal nodesets.
-- A ``.nodeset`` of the 40 named nets of the block alone, from the self-heating-off solution, did not converge at typical 3.3 V.
-- At typical 1.65 V even a ``.nodeset`` of all 673 nets from the self-heating-off solution at 1.65 V (thermal nodes at 0) failed with the same NaN, while the same full nodeset converged at 3.3 V. So the failure at 1.65 V is not a poor starting point alone.
+The fixes, each from runs on this tree on 25 December 2026:
 
-The next step is to chain each bench's operating point from a solved neighbour (a dc sweep of VDDA down from 3.3 V, or the nodeset chain of H11), and to find which HBT iterate drives the temperature limiting to NaN.
+- The dummies are drawn but not netlisted (``pegref/primitives/npn_array.py``). Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. ``signoff run signoff/primitives.toml`` still passes LVS on every cell without them in the schematic, and the matching check counts them in the extracted netlist, where they remain.
+- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again with ``gminsteps=50`` and then ``gminsteps=0``, and the log names the attempt that ran.
+- The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
+- The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
+
+With these, every operating point of the dcop, psr, loop, startup and vdda benches converged at its first attempt at the three corners and both supplies. Without the dummies and from the seed, an operating point takes about 1 s, where it took 15 to 80 s of stepping before.

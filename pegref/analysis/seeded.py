@@ -8,11 +8,9 @@ script ends in `wrdata seed.dat all` with wr_vecnames and wr_singlescale set, an
 voltage of that last point as a .nodeset. The nodesets only choose where Newton starts, so the bench's operating
 points are solved as in any other deck, and a failed one still voids the run (the fallback stays off).
 
-Even from the seed, the first Newton iteration fails at most corners: ngspice starts every npn13G2 at its critical
-junction voltage, and the array's dummies, whose terminals all sit on VSSA, then never converge without gmin
-stepping, while the whole circuit's dynamic gmin stepping fails at typical and fast_hot. So the bench deck is run
-with each of a fixed list of stepping options in turn, and the first run in which no analysis fails gives the
-figures. Every attempt solves the same equations at the same tolerances, and the log names the one that ran.
+Should an analysis still fail, the bench deck runs again with each of a fixed list of stepping options in turn, and
+the first run in which no analysis fails gives the figures. Every attempt solves the same equations at the same
+tolerances, and the log names the one that ran.
 """
 
 import argparse
@@ -59,31 +57,49 @@ def compose(title, includes, body):
 
 
 def seed_nodes(path):
-    """Node voltages of the last row of a wrdata table written with wr_vecnames and wr_singlescale.
+    """Node voltages of a wrdata table written with wr_vecnames and wr_singlescale, averaged over its time span.
 
-    Device-internal nodes (names with #) and branch currents are left out, since ngspice creates those after it
-    reads the .nodeset lines."""
+    A settled seed reads its last point. A loop that rings, as with a shrunk Miller capacitor, reads near the
+    middle of its swing, from where Newton still reaches the operating point. Device-internal nodes (names with #)
+    and branch currents are left out, since ngspice creates those after it reads the .nodeset lines."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SeedError(f"no seed table {path}")
     rows = [line.split() for line in path.read_text(encoding="ascii", errors="replace").splitlines() if line.strip()]
     if len(rows) < 2:
         raise SeedError(f"{path} holds no point")
-    names, last = rows[0], rows[-1]
+    names = rows[0]
     if names[0] != "time":
         raise SeedError(f"{path} does not start with the time scale (wr_vecnames and wr_singlescale unset?)")
-    if len(last) != len(names):
-        raise SeedError(f"{path}: the last row has {len(last)} columns against {len(names)} names")
+    table = []
+    for number, row in enumerate(rows[1:], start=2):
+        if len(row) != len(names):
+            raise SeedError(f"{path} line {number} has {len(row)} columns against {len(names)} names")
+        values = []
+        for name, field in zip(names, row):
+            try:
+                value = float(field)
+            except ValueError:
+                raise SeedError(f"{path} line {number}: {name} reads {field!r}, not a number") from None
+            if not math.isfinite(value):
+                raise SeedError(f"{path} line {number}: {name} reads {field}")
+            values.append(value)
+        table.append(values)
+
+    times = [values[0] for values in table]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise SeedError(f"{path}: the time column does not rise")
+    span = times[-1] - times[0]
     nodes = {}
-    for name, field in zip(names[1:], last[1:]):
-        try:
-            value = float(field)
-        except ValueError:
-            raise SeedError(f"{path}: {name} reads {field!r}, not a number") from None
-        if not math.isfinite(value):
-            raise SeedError(f"{path}: {name} reads {field}")
+    for column, name in enumerate(names[1:], start=1):
         if "#" in name:
             continue
+        if span > 0:
+            area = sum((times[row + 1] - times[row]) * (table[row][column] + table[row + 1][column]) / 2
+                       for row in range(len(table) - 1))
+            value = area / span
+        else:
+            value = table[0][column]
         match = re.fullmatch(r"v\((.+)\)", name)
         nodes[match.group(1) if match else name] = value
     if not nodes:
