@@ -83,9 +83,10 @@ test:
 
 signoff: $(CONFIGS:%=signoff-%)
 
+# The benches' post commands and drivers run python from the venv, found first on PATH.
 $(CONFIGS:%=signoff-%): signoff-%: all
 	@mkdir -p $(BUILD)/logs
-	@$(SIGNOFF) run signoff/$*.toml > $(BUILD)/logs/signoff-$*.txt 2>&1; status=$$?; \
+	@PATH="$(abspath $(VENV))/bin:$$PATH" $(SIGNOFF) run signoff/$*.toml > $(BUILD)/logs/signoff-$*.txt 2>&1; status=$$?; \
 	cat $(BUILD)/logs/signoff-$*.txt; \
 	tail -n 1 $(BUILD)/logs/signoff-$*.txt | grep -q '^SIGNOFF \(PASS\|OPEN\) ' || status=1; \
 	exit $$status

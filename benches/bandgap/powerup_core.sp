@@ -17,15 +17,18 @@ iprobe 0 lpo dc 0
 cload vref 0 5p
 
 * KICK
-* A bench current into X lifts the core off its zero-current state whatever the block's own start-up does,
-* so the seed is the operating point the design is meant to hold, and only the startup bench judges the start-up.
+* Bench currents into X and BN lift the core and its bias cell off their zero-current states whatever the block's
+* own start-up does, so the seed is the operating point the design is meant to hold, and only the startup bench
+* judges the start-up.
 ikick 0 xdut.x pwl(0 0 12u 0 12.1u 1u 17u 1u 17.1u 0)
+ikick_bias 0 xdut.bn pwl(0 0 12u 0 12.1u 1u 17u 1u 17.1u 0)
 viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
 .control
-* Only the last microsecond is kept, since the table holds every node and device-internal node.
-tran 0.1u 70u 69u 0.5u
+* Only the last 5 us are kept, since the table holds every node and device-internal node. The seed is their
+* average, which a loop that rings (a shrunk Miller capacitor) needs over several periods.
+tran 0.1u 70u 65u 0.5u
 set wr_vecnames
 set wr_singlescale
 wrdata seed.dat all
