@@ -22,6 +22,11 @@ cload vref 0 5p
 * judges the start-up.
 ikick 0 xdut.x pwl(0 0 12u 0 12.1u 1u 17u 1u 17.1u 0)
 ikick_bias 0 xdut.bn pwl(0 0 12u 0 12.1u 1u 17u 1u 17.1u 0)
+
+* SEED COMPENSATION
+* A bench capacitor from o1 to LPO holds the loop stable during the ramp whatever the block's own Miller path is,
+* so a core with a shrunk capacitor still settles to its operating point and the loop bench can read its margin.
+cseed xdut.o1 lpo 5p
 viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
