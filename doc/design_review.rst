@@ -1,9 +1,9 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2) and those found while building the primitives (P1 to P4, S1 to S7). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B5). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
-Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, which has no bench yet.
+Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, with the benches of ``benches/bandgap/`` on the schematic.
 
 First review
 ------------
@@ -122,6 +122,121 @@ The review of the bias tree and controller change read the requirements and the 
      - medium
      - The lock is copied, the three rows are listed under bandgap keys, ``bias_tree_core`` is a cell of the bandgap configuration with no layout yet and a pending row, and the two own keys are dropped. The bias tree's rule of a capacitor at one tenth became the fault bias_compensation_shrunk, which must fail spec:bias_phase_margin.
      - The bandgap run ends SIGNOFF OPEN, with each of the three rows failing for want of its bench under its pending row and no pending row without a failure, and ``signoff lock`` passes. The fault comes with the bias tree in step 7, pending.
+
+Transistor-level sketches of the bandgap (H1 to H12)
+---------------------------------------------------
+
+Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngspice's measures gave H12 (see the review record). The plan was changed after them. The last column names the run of this tree that now covers each, or the step that will. "Bandgap benches" are the schematic items of ``signoff run signoff/bandgap.toml`` on this tree, run on 25 December 2026, at typical, slow_cold and fast_hot and, where the row says so, at 1.65 and 3.3 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - The amplifier's bias hung from a bus that the upper bus biased, a second positive loop. VREF latched near VDDA and the phase margin read -60 to -65 degrees.
+     - high
+     - The tail and the second-stage sink come from a beta-multiplier of their own (``mirror_bm_pmos`` and ``mirror_bias_nmos``).
+     - phase_margin: PHASE_MARGIN. settling_from_off and settling_from_on: SETTLING_ERROR. operating_point: OPERATING_POINT. The forced-state runs of the startup bench end on the operating point at every point.
+   * - H2
+     - Start-up never settled, the oscillation of H1.
+     - high
+     - As H1.
+     - settling_time_from_off and settling_time_from_on: SETTLING_TIME, and the goal startup_settle_us (at most 60 us).
+   * - H3
+     - R2 = 4.7 R1 was the whole ladder, which put zero slope outside the trim range.
+     - medium
+     - The sizing code sets R2 from the simulated slopes (zero slope at 4.571 R1, the middle tap at 4.608 R1).
+     - drift, drift_mismatch and the trim rows: TEMP_STATUS
+   * - H4
+     - Five branches near 4 uA drew 37.8 uA at fast_hot and 3.3 V.
+     - medium
+     - Branches near 3 uA at 27 C.
+     - supply_current: SUPPLY_CURRENT.
+   * - H5
+     - Sweeps hopped between operating points.
+     - high
+     - The sweeps are continuations from a seeded first point, and the vdda and temp post commands fail a curve that is not smooth.
+     - line_change: LINE_CHANGE. The temp bench: TEMP_STATUS
+   * - H6
+     - Without a nulling resistor, 3.75 pF gave 42 degrees.
+     - medium
+     - RZ of 40 rppd units (110.7 kohm, 1.6 / gm6) in series with 5.42 pF.
+     - phase_margin (above) and the fault compensation_shrunk: COMPENSATION_FAULT.
+   * - H7
+     - Supply rejection at fast_hot 1.65 V read -62.5 dB.
+     - low
+     - PSR_FIX
+     - supply_rejection: SUPPLY_REJECTION.
+   * - H8
+     - With its own bias the amplifier could hold the core off (ss, 1.65 V, VREF at 10.6 mV).
+     - high
+     - A weak PMOS injects into x while the core is off, and the bias cell has a kick of its own.
+     - settling_from_off and operating_point (above), and the fault startup_removed, which cuts both injectors: STARTUP_FAULT. See B4 for what we saw with the core injector alone cut.
+   * - H9
+     - 0.55 kohm taps gave 25 mV of range at 3 uA.
+     - medium
+     - Taps of 0.026 R1 (3.88 um wide segments, 719 ohm).
+     - trim_range and trim_step: TRIM_STATUS
+   * - H10
+     - Sweeps accepted points that are no solution, and the sketches needed self-heating off and rshunt.
+     - high
+     - A point counts only where branch 1 and branch 3 agree within 5 %, the fallback is off, no rshunt, self-heating at the kit's default.
+     - The vdda post command's point checks in line_change (above). The temp bench's point checks: TEMP_STATUS
+   * - H11
+     - A failed operating point came back as an unsettled transient state.
+     - high
+     - ``optran 1 1 1 0 10u 0`` in ``[spice] init`` and ``reltol=1e-5``. Every operating point is solved by Newton from a seed (B2), and a failed one voids the run.
+     - Every bandgap bench. The seeded driver's tests (``tests/test_seeded.py``).
+   * - H12
+     - A measure interval past the sweep was clipped without a word.
+     - high
+     - The temp bench pins each interval with ``find ... at=`` at both ends.
+     - The fault measure_out_of_interval: TEMP_FAULTS
+
+Findings while building the bandgap on the schematic
+----------------------------------------------------
+
+These came up in step 4, from runs on this tree on 25 December 2026.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - B1
+     - Every operating point of the bandgap failed at most corners, with a NaN in the HBT temperature limiting and singular matrices at the rppd segments' inner nodes. A lone npn13G2 with all four terminals on ground needs gmin stepping at 27 C in ngspice 45, with self-heating on or off, because ngspice starts every VBIC device at its critical junction voltage. The array's 46 dummies are such devices, and the block's own gmin and source stepping then failed.
+     - high
+     - The dummies are drawn but not netlisted. Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. The matching check still counts them in the extracted netlist.
+     - lvs and matching_structure in the primitives run, which ends SIGNOFF PASS. Without the dummies, every seeded operating point of the bandgap benches converged at its first attempt, in about 1 s.
+   * - B2
+     - Even without the dummies, ngspice finds no operating point of the bandgap from its default guess. A ``dc`` sweep of VDDA from 0 V stalls below 0.15 V, where the amplifier's output o1 hangs between two devices carrying leakage only.
+     - high
+     - Every bandgap bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded``. It settles the block after a supply ramp, with bench currents into x and BN, and starts the bench deck from a ``.nodeset`` of that state averaged over 5 us.
+     - Every bandgap bench, and ``tests/test_seeded.py``.
+   * - B3
+     - The startup bench's run from off found no initial operating point at slow_cold and 3.3 V. With both buses forced, o1 and the tail hang between off devices.
+     - medium
+     - The run from off starts in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the buses.
+     - settling_from_off at all six points (above).
+   * - B4
+     - With only the core injector cut (its drain moved off x), the block still started at all six points (7.7 to 17 us from off), and the fault did not fail settling_from_off. The bias cell's kick and the second-stage sink start the core on their own there.
+     - medium
+     - The fault startup_removed cuts both injectors. Whether the core injector is needed at all (H8 found the core held off at ss, 1.65 V on the second sketch) is a question for the layout step.
+     - startup_removed (above).
+   * - B5
+     - With the Miller capacitor at a tenth, the core rings during the seed's ramp, and the loop bench found no operating point at two of six points, so the fault compensation_shrunk read as an error, not a catch.
+     - medium
+     - The loop bench's seed deck holds the loop stable with a 5 pF bench capacitor from o1 to LPO. It changes no operating point.
+     - compensation_shrunk (above).
 
 Findings while building the rppd array and the own checks
 ---------------------------------------------------------
