@@ -5,7 +5,7 @@ import subprocess
 import sys
 
 import pytest
-from benchrun import MODELS, planted, run_deck
+from benchrun import MODELS, planted, run_deck, run_seeded
 
 from pegref.blocks.bandgap.netlist import CORE_PORTS, PORTS, block
 from pegref.cells import cell
@@ -19,7 +19,8 @@ DECKS = ["dcop", "psr", "loop", "startup", "pd", "vdda"]
 SECTIONS = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
 
 # signoff's [spice] init of the bandgap configuration, one thread as in signoff's own start-up file
-START = ["set num_threads=1", "optran 1 1 1 0 10u 0"]
+INIT = ["optran 1 1 1 0 10u 0"]
+START = ["set num_threads=1", *INIT]
 
 # the behavioural loop of tests/cases/bandgap/known_loop.spice
 LOOP_GAIN = 1000 * 100e3 / (100e3 + 10e3)
@@ -30,13 +31,28 @@ def deck(name):
     return os.path.join(BENCHES, f"{name}.sp")
 
 
+def header(vdd):
+    lines = [f".lib {MODELS}/corner{file}.lib {section}" for file, section in SECTIONS.items()]
+    return lines + [".option seed=1 reltol=1e-5", ".temp 27", f".param vdd={vdd}"]
+
+
+def block_netlist(name):
+    return block("bandgap_core" if name == "loop" else "bandgap").netlist()
+
+
 def run_bench(folder, name, netlists=None, bench=None, vdd=3.3, timeout=120):
-    """A bench at the typical corner on the block's schematic netlist, framed as signoff frames it."""
+    """A bench at the typical corner as a plain deck, framed as signoff frames a deck."""
     if netlists is None:
-        netlists = [block("bandgap_core" if name == "loop" else "bandgap").netlist()]
-    header = [f".lib {MODELS}/corner{file}.lib {section}" for file, section in SECTIONS.items()]
-    header += [".option seed=1 reltol=1e-5", ".temp 27", f".param vdd={vdd}"]
-    return run_deck(folder, bench or deck(name), header, netlists, init=START, timeout=timeout)
+        netlists = [block_netlist(name)]
+    return run_deck(folder, bench or deck(name), header(vdd), netlists, init=START, timeout=timeout)
+
+
+def run_seeded_bench(folder, name, netlists=None, vdd=3.3, post=None, timeout=900):
+    """A bench at the typical corner from its power-up seed, as signoff runs the bandgap's command benches."""
+    if netlists is None:
+        netlists = [block_netlist(name)]
+    seed = deck("powerup_core" if name == "loop" else "powerup")
+    return run_seeded(folder, seed, deck(name), header(vdd), netlists, init=INIT, post=post, timeout=timeout)
 
 
 def only(figures, name):
@@ -44,11 +60,13 @@ def only(figures, name):
     return figures[name][0]
 
 
-def deck_parameters(text):
-    """The .param and .csparam values of a deck, evaluated in order."""
+def deck_parameters(text, names):
+    """The named .param and .csparam values of a deck, evaluated in order; the others are not read."""
     values = {}
     for name, expression in re.findall(r"^\.(?:cs)?param (\w+) = \{(.*)\}$", text, flags=re.M):
-        values[name] = eval(expression, {"__builtins__": {}}, dict(values))
+        if name in names:
+            values[name] = eval(expression, {"__builtins__": {}}, dict(values))
+    assert set(values) == set(names), f"{set(names) - set(values)} not found"
     return values
 
 
@@ -99,7 +117,7 @@ def test_deck_wires_the_contract_ports_at_code_8(name):
 def test_branch_ratios_follow_the_drawn_array(name):
     array = cell("rppd_bandgap")
     groups, taps = array.group_ohms(), array.tap_ohms()
-    values = deck_parameters(open(deck(name)).read())
+    values = deck_parameters(open(deck(name)).read(), ["unit", "trim", "rl_over_r1", "r2_over_r1"])
     assert values["unit"] == pytest.approx(array.unit_ohm(), rel=1e-12)
     assert values["trim"] == pytest.approx(array.trim_ohm(), rel=1e-12)
     assert values["rl_over_r1"] == pytest.approx(groups["RL"] / groups["R1"], rel=1e-12)
@@ -112,8 +130,8 @@ def test_psr_source_carries_the_corner_supply():
 
 # OPERATING POINT
 def test_dcop_supply_current_covers_the_branches(tmp_path):
-    result, figures = run_bench(tmp_path, "dcop")
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, figures = run_seeded_bench(tmp_path, "dcop")
+    assert result.returncode == 0, result.stderr[-3000:]
     r1_ohm = cell("rppd_bandgap").group_ohms()["R1"]
     branches = [only(figures, f"i{branch}r1_mv") / 1000 / r1_ohm * 1e6 for branch in (1, 2, 3)]
     iptat = only(figures, "iptat_ua")
@@ -167,8 +185,8 @@ def test_psr_reads_a_known_rejection(tmp_path):
 
 
 def test_psr_prints_on_the_block(tmp_path):
-    result, figures = run_bench(tmp_path, "psr", vdd=1.65)
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, figures = run_seeded_bench(tmp_path, "psr", vdd=1.65)
+    assert result.returncode == 0, result.stderr[-3000:]
     assert only(figures, "psr_1khz_db") < 0
 
 
@@ -198,8 +216,8 @@ def test_loop_without_crossover_or_with_positive_gain_prints_no_margin(tmp_path,
 
 def test_loop_margin_on_the_core_falls_with_a_tenth_of_the_miller_capacitor(tmp_path):
     netlist = block("bandgap_core").netlist()
-    result, figures = run_bench(tmp_path, "loop", netlists=[netlist])
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, figures = run_seeded_bench(tmp_path, "loop", netlists=[netlist])
+    assert result.returncode == 0, result.stderr[-3000:]
     margin = only(figures, "phase_margin_deg")
     assert only(figures, "ugf_khz") > 0
 
@@ -210,8 +228,8 @@ def test_loop_margin_on_the_core_falls_with_a_tenth_of_the_miller_capacitor(tmp_
     side = math.sqrt(sum(float(width) * float(length) for width, length in plates) / 10)
     shrunk = netlist.replace(body[1], f"xc TOP BOT cap_cmim w={side:.3f}u l={side:.3f}u\n")
     (tmp_path / "shrunk").mkdir()
-    result, figures = run_bench(tmp_path / "shrunk", "loop", netlists=[shrunk])
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, figures = run_seeded_bench(tmp_path / "shrunk", "loop", netlists=[shrunk])
+    assert result.returncode == 0, result.stderr[-3000:]
     assert only(figures, "phase_margin_deg") < margin - 10
 
 
@@ -262,30 +280,50 @@ def test_startup_window_past_the_run_prints_nothing(tmp_path):
 
 
 def test_startup_prints_both_states_on_the_block(tmp_path):
-    result, figures = run_bench(tmp_path, "startup", timeout=900)
-    assert result.returncode == 0, result.stdout[-3000:]
+    result, figures = run_seeded_bench(tmp_path, "startup")
+    assert result.returncode == 0, result.stderr[-3000:]
     for state in ("off", "on"):
         assert 0 <= only(figures, f"{state}_error_mv") < 1000
         assert 0 <= only(figures, f"settle_{state}_us") < 200
 
 
-def test_startup_cut_reads_bad(tmp_path):
-    # the core start-up's injection into x and the bias start-up's kick, both drawn open
+def without_both_start_ups():
+    """The core start-up's injection into x and the bias start-up's kick, both drawn open."""
     cut = block("bandgap").netlist()
     for device in (r"X SENSE VDDA NW sg13_hv_pmos", r"PD KICK BN VSSA sg13_hv_nmos"):
         cut, count = re.subn(rf"^x\S+ {device} .*\n", "", cut, flags=re.M)
         assert count == 1, device
-    result, figures = run_bench(tmp_path, "startup", netlists=[cut], timeout=900)
-    assert "off_error_mv" in figures, result.stdout[-3000:]
+    return cut
+
+
+def weak_drain_off_x():
+    """The cut of tests/cases/faults/startup_removed.patch: the weak PMOS's X port on a net of its own."""
+    netlist = block("bandgap").netlist()
+    ports = re.search(r"^\.subckt switch_weak_pmos (.*)$", netlist, flags=re.M)[1].split()
+    lines = re.findall(r"^xweak .* switch_weak_pmos$", netlist, flags=re.M)
+    assert len(lines) == 1
+    words = lines[0].split()
+    assert words[1 + ports.index("X")] == "x"
+    words[1 + ports.index("X")] = "x_open"
+    return netlist.replace(lines[0], " ".join(words))
+
+
+# The seed decks kick X with a bench current, so the seed is the on state even with the start-up cut, and only
+# the forced-off transient shows the cut.
+@pytest.mark.parametrize("cut", [without_both_start_ups, weak_drain_off_x],
+                         ids=["both_start_ups_open", "weak_drain_off_x"])
+def test_startup_cut_reads_bad(tmp_path, cut):
+    result, figures = run_seeded_bench(tmp_path, "startup", netlists=[cut()])
+    assert "off_error_mv" in figures, result.stderr[-3000:]
     assert only(figures, "off_error_mv") > 10
     assert only(figures, "settle_off_us") == pytest.approx(200, rel=1e-6)
 
 
 # LINE SWEEP
-def read_table(folder):
+def read_table(folder, first=3.3, last=1.65):
     rows = [row.split() for row in (folder / "vdda.dat").read_text().split("\n") if row.strip()]
     assert len(rows) == 166 and {len(row) for row in rows} == {8}
-    assert float(rows[0][0]) == pytest.approx(3.3) and float(rows[-1][0]) == pytest.approx(1.65)
+    assert float(rows[0][0]) == pytest.approx(first) and float(rows[-1][0]) == pytest.approx(last)
     return rows
 
 
@@ -307,13 +345,14 @@ def test_vdda_table_feeds_the_post_command(tmp_path):
     assert float(re.search(r"^vref_change_mv = (\S+)$", done.stdout, flags=re.M)[1]) == pytest.approx(1.65, rel=1e-3)
 
 
-def test_vdda_prints_on_the_block(tmp_path):
-    result, figures = run_bench(tmp_path, "vdda")
-    assert result.returncode == 0, result.stdout[-3000:]
-    read_table(tmp_path)
-    done = post(tmp_path)
-    assert done.returncode == 0, done.stderr
-    assert re.search(r"^vref_change_mv = \S+$", done.stdout, flags=re.M)
+# the sweep starts at the corner's supply, where the seed settled
+@pytest.mark.parametrize("vdd, last", [(3.3, 1.65), (1.65, 3.3)])
+def test_vdda_prints_on_the_block(tmp_path, vdd, last):
+    command = f"{sys.executable} -m pegref.analysis.vdda $SIGNOFF_DIR/vdda.dat"
+    result, figures = run_seeded_bench(tmp_path, "vdda", vdd=vdd, post=command)
+    assert result.returncode == 0, result.stderr[-3000:]
+    read_table(tmp_path, first=vdd, last=last)
+    assert len(figures.get("vref_change_mv", [])) == 1, result.stdout[-3000:]
 
 
 # MISSING CELL

@@ -10,7 +10,7 @@ def subcircuits(text):
     """Name: (ports, body lines) of every subcircuit in a netlist."""
     found = {}
     for match in re.finditer(r"^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text, flags=re.M | re.S):
-        lines = [line for line in match.group(3).splitlines() if line and not line.startswith(".nodeset ")]
+        lines = [line for line in match.group(3).splitlines() if line]
         found[match.group(1)] = (match.group(2).split(), lines)
     return found
 
@@ -114,11 +114,9 @@ def test_unknown_block_is_refused():
         block("noblock")
 
 
+# the benches start from a seeded power-up, so the netlist chooses no starting point of its own
 @pytest.mark.parametrize("name", ["bandgap", "bandgap_core"])
-def test_nodesets_start_only_the_thermal_nodes(name):
+def test_netlist_holds_no_nodeset(name):
     text = block(name).netlist()
-    nodesets = re.findall(r"^\.nodeset (.*)$", text, flags=re.M)
-    array = subcircuits(text)["npn_m4n24"][1]
-    expected = {f"v(xnpn.{line.split()[0]}.t)=0" for line in array}
-    assert len(nodesets) == len(array) == 150
-    assert set(nodesets) == expected
+    assert "npn_m4n24" in subcircuits(text)
+    assert not re.findall(r"^\s*\.nodeset", text, flags=re.M | re.I)

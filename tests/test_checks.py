@@ -494,13 +494,30 @@ def test_layout_without_wide_line_is_refused(tmp_path):
 
 
 # BUILT NPN ARRAY
-def test_drawn_npn_array(tmp_path):
+def as_extracted(schematic, pins, path, drop=0):
+    """The schematic netlist plus one shorted device per recorded dummy, as the extraction holds them; the first
+    drop dummies are left out."""
+    record = json.loads(pins.read_text())
+    device = record["device"]
+    lines = [f"xdummy_r{dummy['row']}c{dummy['column']} {' '.join([dummy['net']] * 4)} {dummy['device']} Nx=1 "
+             f"le={device['le_um']}u we={device['we_um']}u" for dummy in record["dummies"][drop:]]
+    text = schematic.read_text()
+    end = f".ends {record['cell']}\n"
+    assert text.count(end) == 1
+    path.write_text(text.replace(end, "\n".join([*lines, end])))
+    return path
+
+
+@pytest.mark.parametrize("dropped", [0, 1])
+def test_drawn_npn_array(tmp_path, dropped):
     from pegref.views import build
 
-    netlist_path, pins, gds = build("npn_array", "npn_m1n8", {"units": 1, "ratio": 8}, build=tmp_path)
-    values = figures(run_rules(tmp_path, gds, pins, netlist_path))
+    schematic, pins, gds = build("npn_array", "npn_m1n8", {"units": 1, "ratio": 8}, build=tmp_path)
+    assert "VSSA VSSA VSSA VSSA" not in schematic.read_text()
+    extracted = as_extracted(schematic, pins, tmp_path / "extracted.spice", drop=dropped)
+    values = figures(run_rules(tmp_path, gds, pins, extracted))
     # collector strip of the PCell (y 0.98 to 1.28 about the device) to its own ring at y 3.08
     assert values["lu_b_worst_um"] == pytest.approx(2.1, abs=0.001)
-    assert values["missing_dummies"] == 0
+    assert values["missing_dummies"] == dropped
     assert values["ring_gaps"] == 0
     assert values["wide_space_margin_um"] >= 0

@@ -1,4 +1,5 @@
 import json
+import re
 import shutil
 
 import pytest
@@ -135,15 +136,22 @@ def test_netlist_counts_devices_and_ports():
     array = cell("npn_m4n24")
     lines = array.netlist().splitlines()
     assert lines[0] == ".subckt npn_m4n24 C1 E1 C2 E2 C3 E3 VSSA"
-    devices = [line for line in lines if line.startswith("x")]
-    assert len(devices) == 10 * 15
+    assert lines[-1] == ".ends npn_m4n24"
+    devices = lines[1:-1]
+    assert len(devices) == 104
     assert sum(line.startswith("xq1_") for line in devices) == 4
     assert sum(line.startswith("xq2_") for line in devices) == 96
     assert sum(line.startswith("xq3_") for line in devices) == 4
     assert all(" m=" not in line for line in devices)
     for line in devices:
-        if line.startswith("xdummy"):
-            assert line.split()[1:5] == ["VSSA"] * 4
+        group = re.match(r"xq(\d)_", line)[1]
+        assert line.split()[1:6] == [f"C{group}", f"C{group}", f"E{group}", "VSSA", "npn13G2"]
+
+    # the dummies are drawn and recorded, not netlisted
+    assert not any("dummy" in line.lower() or line.split()[1:5] == ["VSSA"] * 4 for line in devices)
+    dummies = sorted(site for site, role in array.sites().items() if role == 0)
+    assert len(dummies) == 150 - 104
+    assert sorted((dummy["row"], dummy["column"]) for dummy in array.pins()["dummies"]) == dummies
 
 
 def test_pin_list_records_dummies_and_ring():

@@ -1,0 +1,128 @@
+import re
+
+import pytest
+from benchrun import ROOT, run_seeded
+
+CASES = ROOT / "tests" / "cases" / "seeded"
+HEADER = ["* stand-in", ".option seed=1", ".temp 27", ".param vdd=1.8"]
+NODES = {"out", "vdd", "xdut.mid"}
+
+
+def seeded(folder, seed="powerup.sp", bench="bench.sp", table=None, **options):
+    """The stand-in through pegref.analysis.seeded, with no kit; table is a case file copied in as the seed table."""
+    extra = {"SEEDED_CASE": str(CASES / table)} if table else None
+    if table:
+        seed = "copied_table.sp"
+    return run_seeded(folder, CASES / seed, CASES / bench, HEADER, [(CASES / "standin.spice").read_text()],
+                      osdi=False, extra=extra, timeout=120, **options)
+
+
+def last_row(path):
+    names, *rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    return dict(zip(names[1:], (float(value) for value in rows[-1][1:])))
+
+
+def nodesets(folder):
+    found = re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", (folder / "seed.inc").read_text(), flags=re.M)
+    return {name: float(value) for name, value in found}
+
+
+def refused(result, figures, words):
+    assert result.returncode != 0
+    assert figures == {}
+    assert words in result.stderr, result.stderr
+
+
+# GOOD RUN
+def test_good_run_prints_the_figures_from_the_seed(tmp_path):
+    result, figures = seeded(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"vout_v", "idd_ua"}
+    assert "attempt 1 (gminsteps=1) ran" in result.stderr
+
+    # the bench deck starts from every node of the seed's last point
+    seed = last_row(tmp_path / "seed.dat")
+    bench = (tmp_path / "bench1.sp").read_text()
+    assert f".include {tmp_path / 'seed.inc'}" in bench.splitlines()
+    assert "gminsteps=1" in bench
+    starts = nodesets(tmp_path)
+    assert NODES <= set(starts)
+    for node in NODES:
+        assert starts[node] == pytest.approx(seed[node], rel=1e-9)
+
+    # a settled ramp and the operating point agree
+    assert figures["vout_v"][0] == pytest.approx(seed["out"], rel=1e-4)
+    assert figures["idd_ua"][0] == pytest.approx(-1e6 * seed["vdd#branch"], rel=1e-4)
+
+
+def test_nodesets_hold_node_voltages_only(tmp_path):
+    # wrdata's "all" repeats the time scale as a vector, which is no node
+    result, _ = seeded(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "time" in (tmp_path / "seed.dat").read_text().split("\n")[0].split()[1:]
+    assert set(nodesets(tmp_path)) == NODES
+
+
+def test_internal_nodes_and_branch_currents_are_left_out(tmp_path):
+    result, figures = seeded(tmp_path, table="internal.dat")
+    assert result.returncode == 0, result.stderr
+    assert "vout_v" in figures
+    starts = nodesets(tmp_path)
+    assert not any("#" in name for name in starts)
+    assert not {"xdut.m1#drain", "n.xdut.m1.nstandin#DI", "vdd#branch"} & set(starts)
+
+    # the last row, whose out is below the first row's and mid above it
+    for node, value in {"out": 0.59481105813, "vdd": 1.8, "xdut.mid": 0.59930562711}.items():
+        assert starts[node] == pytest.approx(value, rel=1e-9)
+
+
+def test_post_command_runs_in_the_root_after_the_bench(tmp_path):
+    result, figures = seeded(tmp_path, post="test -f pegref/analysis/seeded.py && echo post_figure = 1")
+    assert result.returncode == 0, result.stderr
+    assert figures["post_figure"] == [1.0]
+    assert result.stdout.index("idd_ua =") < result.stdout.index("post_figure =")
+
+
+# BAD SEED
+def test_no_seed_table(tmp_path):
+    refused(*seeded(tmp_path, seed="no_table.sp"), "no seed table")
+
+
+@pytest.mark.parametrize("table, words", [
+    ("empty.dat", "holds no point"),
+    ("header_only.dat", "holds no point"),
+    ("garbled.dat", "not a number"),
+    ("unnamed.dat", "does not start with the time scale"),
+    ("ac_scale.dat", "does not start with the time scale"),
+    ("nan.dat", "out reads nan"),
+    ("short_row.dat", "the last row has 5 columns against 6 names"),
+])
+def test_bad_seed_table_is_refused(tmp_path, table, words):
+    result, figures = seeded(tmp_path, table=table)
+    refused(result, figures, words)
+    assert not list(tmp_path.glob("bench*.sp"))
+
+
+# BAD BENCH
+def test_bench_that_never_solves_fails_every_attempt(tmp_path):
+    result, figures = seeded(tmp_path, bench="unsolvable.sp")
+    refused(result, figures, "every attempt failed")
+    for number, options in enumerate(("gminsteps=1", "gminsteps=50", "gminsteps=0"), start=1):
+        assert f"attempt {number} ({options}) failed" in result.stderr
+        assert f"bench{number}.sp" in result.stderr
+    assert "vout_v" not in result.stdout
+
+
+def test_failing_post_command_fails_the_run(tmp_path):
+    result, figures = seeded(tmp_path, post="exit 3")
+    assert result.returncode != 0
+    assert "post command returned 3" in result.stderr
+
+
+# NOT RUN BY SIGNOFF
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_unset_signoff_variable_fails(tmp_path, name):
+    result, figures = seeded(tmp_path, unset=[name])
+    refused(result, figures, f"{name} unset")
+    assert result.stdout == ""
+    assert not (tmp_path / "seed.sp").exists()
