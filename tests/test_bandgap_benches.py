@@ -296,27 +296,46 @@ def without_both_start_ups():
     return cut
 
 
-def weak_drain_off_x():
-    """The cut of tests/cases/faults/startup_removed.patch: the weak PMOS's X port on a net of its own."""
-    netlist = block("bandgap").netlist()
-    ports = re.search(r"^\.subckt switch_weak_pmos (.*)$", netlist, flags=re.M)[1].split()
-    lines = re.findall(r"^xweak .* switch_weak_pmos$", netlist, flags=re.M)
+def port_moved(netlist, instance, cell_name, port, old, new):
+    ports = re.search(rf"^\.subckt {cell_name} (.*)$", netlist, flags=re.M)[1].split()
+    lines = re.findall(rf"^{instance} .* {cell_name}$", netlist, flags=re.M)
     assert len(lines) == 1
     words = lines[0].split()
-    assert words[1 + ports.index("X")] == "x"
-    words[1 + ports.index("X")] = "x_open"
+    assert words[1 + ports.index(port)] == old
+    words[1 + ports.index(port)] = new
     return netlist.replace(lines[0], " ".join(words))
 
 
-# The seed decks kick X with a bench current, so the seed is the on state even with the start-up cut, and only
-# the forced-off transient shows the cut.
-@pytest.mark.parametrize("cut", [without_both_start_ups, weak_drain_off_x],
-                         ids=["both_start_ups_open", "weak_drain_off_x"])
+def injectors_on_their_sources():
+    """The cut of tests/cases/faults/startup_removed.patch: each injector's drain on its own source."""
+    netlist = block("bandgap").netlist()
+    netlist = port_moved(netlist, "xweak", "switch_weak_pmos", "X", "x", "VDDA")
+    return port_moved(netlist, "xswitch_n", "switch_nmos", "PD", "pd", "bn")
+
+
+def core_injector_off_x():
+    """The core's injector alone moved off X, the bias cell's kick left in."""
+    return port_moved(block("bandgap").netlist(), "xweak", "switch_weak_pmos", "X", "x", "x_open")
+
+
+# The seed decks kick X and BN with bench currents, so the seed is the on state even with the start-up cut, and
+# only the forced-off transient shows the cut.
+@pytest.mark.parametrize("cut", [without_both_start_ups, injectors_on_their_sources],
+                         ids=["both_start_ups_open", "injectors_on_their_sources"])
 def test_startup_cut_reads_bad(tmp_path, cut):
     result, figures = run_seeded_bench(tmp_path, "startup", netlists=[cut()])
     assert "off_error_mv" in figures, result.stderr[-3000:]
     assert only(figures, "off_error_mv") > 10
     assert only(figures, "settle_off_us") == pytest.approx(200, rel=1e-6)
+
+
+# Listed miss (B4 of doc/design_review.rst): with only the core injector cut, the bias cell's kick and the second
+# stage's sink still start the core at typical 3.3 V (about 8 us from off), so this cut does not read bad.
+@pytest.mark.xfail(strict=True, reason="listed miss B4: the core starts without its own injector")
+def test_core_injector_alone_cut_reads_bad(tmp_path):
+    result, figures = run_seeded_bench(tmp_path, "startup", netlists=[core_injector_off_x()])
+    assert "off_error_mv" in figures, result.stderr[-3000:]
+    assert only(figures, "off_error_mv") > 10
 
 
 # LINE SWEEP

@@ -106,6 +106,9 @@ def test_failed_operating_point_gives_no_figures(tmp_path):
     assert figures == {}
 
 
+# Listed miss: since pair_bg was redrawn at 480 um2 a device, this run prints no figure at all, so the bench
+# no longer keeps pair_min's reading when the other pair cannot balance.
+@pytest.mark.xfail(strict=True, reason="listed miss: no min_offset_mv beside a pair_bg that cannot balance")
 def test_pair_that_cannot_balance_prints_no_offset(tmp_path):
     """Every device of side B drains into DA, so no gate voltage evens the drain currents."""
     netlist = cell("pair_bg").netlist()

@@ -17,9 +17,17 @@ def seeded(folder, seed="powerup.sp", bench="bench.sp", table=None, **options):
                       osdi=False, extra=extra, timeout=120, **options)
 
 
-def last_row(path):
+def time_average(path):
+    """Every column's mean over the table's time span, by the trapezoid rule."""
     names, *rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    return dict(zip(names[1:], (float(value) for value in rows[-1][1:])))
+    rows = [[float(value) for value in row] for row in rows]
+    span = rows[-1][0] - rows[0][0]
+    means = {}
+    for column, name in enumerate(names[1:], start=1):
+        area = sum((later[0] - earlier[0]) * (earlier[column] + later[column]) / 2
+                   for earlier, later in zip(rows, rows[1:]))
+        means[name] = area / span
+    return means
 
 
 def nodesets(folder):
@@ -40,8 +48,8 @@ def test_good_run_prints_the_figures_from_the_seed(tmp_path):
     assert set(figures) == {"vout_v", "idd_ua"}
     assert "attempt 1 (gminsteps=1) ran" in result.stderr
 
-    # the bench deck starts from every node of the seed's last point
-    seed = last_row(tmp_path / "seed.dat")
+    # the bench deck starts from every node of the seed, averaged over its time span
+    seed = time_average(tmp_path / "seed.dat")
     bench = (tmp_path / "bench1.sp").read_text()
     assert f".include {tmp_path / 'seed.inc'}" in bench.splitlines()
     assert "gminsteps=1" in bench
@@ -71,9 +79,24 @@ def test_internal_nodes_and_branch_currents_are_left_out(tmp_path):
     assert not any("#" in name for name in starts)
     assert not {"xdut.m1#drain", "n.xdut.m1.nstandin#DI", "vdd#branch"} & set(starts)
 
-    # the last row, whose out is below the first row's and mid above it
-    for node, value in {"out": 0.59481105813, "vdd": 1.8, "xdut.mid": 0.59930562711}.items():
+    # two rows 0.1 us apart, so each node starts at the mean of its two values
+    for node, value in {"out": (0.7 + 0.59481105813) / 2, "vdd": 1.8, "xdut.mid": (0.4 + 0.59930562711) / 2}.items():
         assert starts[node] == pytest.approx(value, rel=1e-9)
+
+
+def test_seed_weighs_each_point_by_its_time_step(tmp_path):
+    # out is 0, 1 and 3 V at 0, 1 and 3 us: the trapezoids hold 0.5 and 4 V us over 3 us, a mean of 1.5 V,
+    # where the plain mean of the rows reads 1.333 V and the last row 3 V
+    result, figures = seeded(tmp_path, table="uneven.dat")
+    assert result.returncode == 0, result.stderr
+    starts = nodesets(tmp_path)
+    assert starts["out"] == pytest.approx(1.5, rel=1e-9)
+    assert starts["xdut.mid"] == pytest.approx((0.5 * 1 + 1.25 * 2) / 3, rel=1e-9)
+
+
+def test_table_without_single_scale_is_refused(tmp_path):
+    result, figures = seeded(tmp_path, table="scale_per_vector.dat")
+    refused(result, figures, "wr_singlescale unset")
 
 
 def test_post_command_runs_in_the_root_after_the_bench(tmp_path):
@@ -95,7 +118,7 @@ def test_no_seed_table(tmp_path):
     ("unnamed.dat", "does not start with the time scale"),
     ("ac_scale.dat", "does not start with the time scale"),
     ("nan.dat", "out reads nan"),
-    ("short_row.dat", "the last row has 5 columns against 6 names"),
+    ("short_row.dat", "has 5 columns against 6 names"),
 ])
 def test_bad_seed_table_is_refused(tmp_path, table, words):
     result, figures = seeded(tmp_path, table=table)

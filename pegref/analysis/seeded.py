@@ -70,7 +70,10 @@ def seed_nodes(path):
         raise SeedError(f"{path} holds no point")
     names = rows[0]
     if names[0] != "time":
-        raise SeedError(f"{path} does not start with the time scale (wr_vecnames and wr_singlescale unset?)")
+        raise SeedError(f"{path} does not start with the time scale (wr_vecnames unset, or no transient)")
+    # wrdata's "all" writes the scale once more as a vector; a copy before every vector means wr_singlescale was unset
+    if names.count("time") > 2:
+        raise SeedError(f"{path} repeats the time scale {names.count('time')} times (wr_singlescale unset?)")
     table = []
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(names):
@@ -92,7 +95,7 @@ def seed_nodes(path):
     span = times[-1] - times[0]
     nodes = {}
     for column, name in enumerate(names[1:], start=1):
-        if "#" in name:
+        if "#" in name or name == "time":
             continue
         if span > 0:
             area = sum((times[row + 1] - times[row]) * (table[row][column] + table[row + 1][column]) / 2
