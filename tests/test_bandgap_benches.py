@@ -107,7 +107,9 @@ def test_deck_wires_the_contract_ports_at_code_8(name):
     assert re.search(r"^etrim3 trim3 0 vdda 0 1$", text, flags=re.M)
     for bit in range(3):
         assert re.search(rf"^vtrim{bit} trim{bit} 0 0$", text, flags=re.M)
-    enable = r"^ven en 0 0$" if name == "pd" else r"^een en 0 vdda 0 1$"
+    # the startup run from off begins in power-down, with EN rising at the start
+    enables = {"pd": r"^ven en 0 0$", "startup": r"^ven en 0 dc \{vdd\} pwl\(0 \{\(1 - off\) \* vdd\} 10n \{vdd\}\)$"}
+    enable = enables.get(name, r"^een en 0 vdda 0 1$")
     assert re.search(enable, text, flags=re.M)
     assert re.search(r"^cload vref 0 5p$", text, flags=re.M)
     assert re.search(r"^xsink sink sink 0 0 sg13_hv_nmos ", text, flags=re.M)
