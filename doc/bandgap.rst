@@ -62,55 +62,53 @@ RB                  83.0 kohm (30 units)                  1.05 uA in BN at 27 C,
 input pair          16 units of 6 x 5 um a device         480 um2, sigma(Vos) 0.48 mV scaled from S1
 second stage        4 units of 4 x 8 um                   the load's current density at twice the load current
 RZ                  110.7 kohm (40 units)                 1.6 / gm6, gm6 = 14.26 uS
-Miller capacitor    5.42 pF (4 units of 30 x 30 um)       phase margin, see below
+Miller capacitor    4.06 pF (3 units of 30 x 30 um)       fewest units with 60 degrees at every point
 ==================  ====================================  ====================================================
 
 The slope of VBE (PTAT bias) is -1.346 mV/K and that of delta VBE 0.2944 mV/K at 27 C, 7.5 % above k/q ln 24. R2 is an even number of units, because the rppd array interleaves even groups only, so the middle tap sits 0.037 R1 above the zero-slope ratio (about 1.4 trim steps).
 
-RZ was set from a sweep at 5.4 pF on the transistor-level core (12, 26, 40 and 64 units). At 2.5 / gm6 (64 units) the zero falls below the crossover, and the margin read 99 degrees at 600 kHz. At 40 units (1.6 / gm6) it read 79 to 90 degrees, and with the capacitor at one tenth -27 to -18 degrees.
+RZ was set from a sweep at 5.4 pF on the transistor-level core (12, 26, 40 and 64 units). At 2.5 / gm6 (64 units) the zero falls below the crossover, and the margin read 99 degrees at 600 kHz. At 40 units (1.6 / gm6) it read 79 to 90 degrees, and with the capacitor at one tenth -27 to -18 degrees. The sizing code then takes the fewest 30 um units of ``cmim_miller`` that keep 60 degrees at every point. Two units gave 54.3 degrees at the worst point and three 70.6 degrees, so the block draws three (4.06 pF). Its full run, with the table of checks, is in ``doc/bandgap_sizing.txt``.
 
 The input pair follows S1 of the review table. 0.75 mV of sigma at 200 um2 per device scales to 0.48 mV at 480 um2. The primitives run on the redrawn pair read 1.02 mV at 3 sigma of 40 samples for pair_offset_mismatch, which is 0.34 mV of sigma.
 
-Results
--------
+Results on the schematic
+------------------------
 
-The figures come from short ngspice runs of the sizing code's functions on 25 December 2026, on the transistor-level netlists of this tree (5 pF on VREF, IPTAT into a diode-connected 4 x 10 um sg13_hv_nmos, code 8, reltol 1e-5, ``optran 1 1 1 0 10u 0``).
+The figures below come from ``signoff run signoff/bandgap.toml`` on this tree on 25 December 2026 (the bandgap run), with ``layout = ""``, so every row is judged on the schematic netlists. Each bench has 5 pF on VREF, IPTAT into a diode-connected 8 x 10 um sg13_hv_nmos, code 8, ``reltol=1e-5`` and the fallback off (``optran 1 1 1 0 10u 0``). The typical corner runs at 27 C, slow_cold at ss, -40 C and fast_hot at ff, 125 C, each at 1.65 and 3.3 V where the row asks for both.
 
-Each run starts from a seed: the state 60 us after a 10 us supply ramp with EN tied to VDDA. From scratch ngspice finds no operating point at slow_cold, while the ramp settles at every corner. The seed's node voltages are the ``.nodeset`` of the operating point that follows.
+==============  ==========  ========  ===========  ==========  ============  ============
+point           VREF (V)    IDDA      phase        PSR at      settling     settling
+                            (uA)      margin       1 kHz       from off     from on
+                                      (deg)        (dB)        (us)         (us)
+==============  ==========  ========  ===========  ==========  ============  ============
+typical 1.65                          84.9         PSR_T165    12.4         5.3
+typical 3.3     1.045747    19.40     85.9         PSR_T33     6.0          6.2
+slow_cold 1.65  1.048037              90.2         PSR_S165    14.2         5.7
+slow_cold 3.3               14.30     91.5         PSR_S33     8.6          8.0
+fast_hot 1.65   1.040051              79.3         PSR_F165    10.4         5.0
+fast_hot 3.3                27.95     79.9         PSR_F33     7.1          5.0
+==============  ==========  ========  ===========  ==========  ============  ============
 
-The loop gain comes from a voltage and a current injection between LPO and LPI of ``bandgap_core``, combined as T = (Tv Ti - 1) / (2 + Tv + Ti). The forced-state operating points start from the seed with the upper bus and the bias line moved (bus at VDDA and bn at 0 V, then bus at 0 V and bn at VDDA). Settling from off starts from the power-down operating point and raises EN 1 us into the run, and settling from on holds the upper bus at 0 V and bn at VDDA by ``.ic`` and releases them. Both read VREF 50 us after the release against the operating point.
+VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.200 mV at typical, 0.103 mV at slow_cold and 0.682 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.083 mV. With EN low the block draws at most 1.69 nA (fast_hot, 3.3 V).
 
-==============  ========  =======  ===========  ===========  ============  ============  ============
-point           VREF (V)  IDDA     phase        at one       op from       settled at    settled at
-                          (uA)     margin       tenth C      both forced   50 us from    50 us from
-                                                             states        off           on
-==============  ========  =======  ===========  ===========  ============  ============  ============
-typical 3.3 V   1.04575   19.40    85.9         -23.5        same VREF     0.000 mV      0.000 mV
-slow_cold 1.65  1.04804   13.77    90.2         -18.2        no op found   no run        0.000 mV
-fast_hot 1.65   1.04018   27.48    79.3         -27.3        not run       not run       not run
-fast_hot 3.3 V  1.04073   27.95    79.9         -28.3        same VREF     0.000 mV      0.000 mV
-slow_cold 3.3   1.04820   not run  not run      not run      not run       not run       not run
-==============  ========  =======  ===========  ===========  ============  ============  ============
+Against the limits and the project's targets:
 
-Notes on the table:
+- supply_current: 27.95 uA against 50 uA, 22.05 uA of margin, and 2.05 uA under the 30 uA target.
+- phase_margin: 79.3 degrees against 50, 29.3 degrees of margin, and 19.3 over the 60 degree target.
+- settling: at most 14.2 us against the 50 us target and the 60 us that READY needs (goal startup_settle_us), and the error 0.0005 mV against 10 mV.
+- supply_rejection: PSR_SUMMARY
+- line_change: 0.68 mV against 10 mV.
+- operating_point: 1.0401 to 1.0480 V inside 0.9 to 1.4 V.
+- power_down_current: 1.69 nA against 100 nA.
+- untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00742 over 40 samples, so 3 sigma is 2.2 % against 1 %. The plan expected about 1.7 % at M = 4.
 
-- "same VREF" means that both forced-state operating points landed on the operating point's VREF to the printed 1 uV (1.045747 V at typical, 1.040734 V at fast_hot 3.3 V). At slow_cold 1.65 V neither forced operating point converged from any of three seeds, and the settling run from off failed its initial operating point, so those two checks are open there.
-- The typical phase margins and the fast_hot 1.65 V margins come from the RZ sweep, run on an earlier split of the switch cells (the same devices in fewer cells, with eight weak pull-up units and four kick sense units). The loop does not pass through those devices. The fast_hot 3.3 V row and the slow_cold 1.65 V row ran on the final cells, and gave the same margins at slow_cold 1.65 V as the sweep.
-- The fast_hot 1.65 V operating point ran with the earlier 200 um2 pair. The slow_cold 3.3 V VREF is the end of a supply ramp, not an operating point.
-- Branch currents agreed within 0.2 % (I R1 of 113.28, 113.50 and 113.48 mV at fast_hot 3.3 V, 64.63, 64.63 and 64.61 mV at slow_cold 1.65 V).
-- Branch currents agreed within 0.01 % at typical (84.137, 84.140 and 84.131 mV).
-- The tail sat at 0.266 V at slow_cold 1.65 V, 0.329 V at typical and 0.410 V at fast_hot 3.3 V, the bias current at 0.79 and 1.50 uA, gm6 at 13.7 and 14.6 uS.
-- At 12 units of RZ (33 kohm) the margin read 44 to 51 degrees, and at 26 units 63 to 72 degrees.
-
-Against the project's targets: 27.95 uA at fast_hot 3.3 V is 2.05 uA under the 30 uA target (12.05 uA under the 40 uA limit of the sizing). The lowest phase margin we saw is 79.3 degrees, 19.3 degrees over the 60 degree target, and the highest at one tenth of the capacitor -18.2 degrees, 58.2 degrees under 40. Where settling ran, VREF sat on its operating point to 1 uV 50 us after release, inside the 10 mV by 60 us that READY needs.
+The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the margin reads -18 to -28 degrees.
 
 What is open
 ------------
 
-- ngspice 45 fails some operating points of this block even from a full ``.nodeset`` of the settled state, with a NaN in the HBT self-heating in the first gmin step, and which ones fail changes with the last digits of the seed. The sizing code therefore tries up to three seeds. A full run of ``python -m pegref.blocks.bandgap.sizing`` did not finish in our session, so the table above was assembled from single runs of its functions.
-- The Miller capacitor search (fewest 30 um units with 60 degrees at every point) is in the code but has not completed a run. The drawn 5.42 pF is the plan's value.
-- Supply rejection was not run, nor the loop at slow_cold 3.3 V.
-- The zero-slope code of the middle tap (the sizing code reads it from every tap at 17 and 37 C) has not run on the final cells. From the device slopes the middle tap sits about 1.4 trim steps above zero slope.
+- Every row waits for the layout of step 5, and the temperature and trim rows for the temp and trim benches.
+- SIZING_OPEN
 
 Operating points in the benches
 -------------------------------

@@ -31,7 +31,7 @@ cell             unit (um)     units        MIM (um2)   C typical (pF)  C bcs (p
 ``cmim_large``   40 x 40       3 x 3        14400       21.658          19.498          124.96 x 124.96
 ===============  ============  ===========  ==========  ==============  ==============  ==============
 
-``cmim_miller`` is given as a target of 5.4 pF in 30 x 30 um units, which rounds to four units. ``cmim_large`` is the density point. Its drawn density over the whole cell, ring included, is 1.387 fF/um2 at typical and 1.249 fF/um2 at cap_bcs. The two small cells lose more of their area to the ring and the plate borders (``cmim_bias`` draws 0.962 fF/um2 at cap_bcs), so only the large cell's density is judged.
+``cmim_miller`` is given as a target of 4.06 pF in 30 x 30 um units, which rounds to three units (the bandgap sizing's choice). ``cmim_large`` is the density point. Its drawn density over the whole cell, ring included, is 1.387 fF/um2 at typical and 1.249 fF/um2 at cap_bcs. The two small cells lose more of their area to the ring and the plate borders (``cmim_bias`` draws 0.962 fF/um2 at cap_bcs), so only the large cell's density is judged.
 
 Construction
 ------------

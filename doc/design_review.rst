@@ -21,7 +21,7 @@ First review
      - Typical corner, 3.3 V, start-up branch open: VREF stays at 0 V, and an error taken against the run's own end value reads 0 mV.
      - high
      - The start-up error is taken against an unforced op in the same deck. The operating_point row holds VREF at the middle code between 0.9 and 1.4 V, and a fault draws the start-up pull-down open.
-     - Step 5: settling_from_off, settling_from_on, operating_point and the fault startup_removed, all pending.
+     - The schematic items of settling_from_off, settling_from_on and operating_point in the bandgap run, and the fault startup_removed, which the bandgap run catches on the schematic item of settling_from_off. The rows themselves wait for the layout (step 5), pending.
    * - F2
      - drift_mismatch over 40 samples: a one-temperature trim turns amplifier offset into slope, about 20 ppm/C per mV at R2/R1 = 6.7, and a 10/2 input pair has about 2.4 mV sigma.
      - high
@@ -46,7 +46,7 @@ First review
      - A single-stage loop is dominated by the upper bus, so a capacitor at one tenth still leaves about 75 degrees and the compensation fault cannot fail.
      - high
      - A two-stage amplifier with a cap_cmim Miller capacitor; the sizing code must show at least 55 degrees at the worst corner and under 40 degrees at one tenth.
-     - Step 5: phase_margin and the fault compensation_shrunk, pending.
+     - The schematic item of phase_margin in the bandgap run, and the fault compensation_shrunk, which the bandgap run catches there (the margin reads -18 to -28 degrees at one tenth). The row itself waits for the layout (step 5), pending.
    * - F7
      - ss, -40 C, 1.65 V: an NMOS follower in the bias tree needs its gate at about 1.86 V.
      - high
@@ -165,7 +165,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
    * - H6
      - Without a nulling resistor, 3.75 pF gave 42 degrees.
      - medium
-     - RZ of 40 rppd units (110.7 kohm, 1.6 / gm6) in series with 5.42 pF.
+     - RZ of 40 rppd units (110.7 kohm, 1.6 / gm6) in series with 4.06 pF (three 30 um units).
      - phase_margin (above) and the fault compensation_shrunk: COMPENSATION_FAULT.
    * - H7
      - Supply rejection at fast_hot 1.65 V read -62.5 dB.

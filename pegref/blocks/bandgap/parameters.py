@@ -232,6 +232,6 @@ CELLS = {
     'cmim_miller': ('cmim_decap', {
         'width_um': 30.0,
         'length_um': 30.0,
-        'target_pf': 5.42,
+        'target_pf': 4.06,
     }),
 }

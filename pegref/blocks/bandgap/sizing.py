@@ -451,15 +451,6 @@ def phase_margin(point, nodes, overrides=None):
                    ["phase_margin_deg", "unity_hz", "dc_gain_db", "dc_deg"])
 
 
-def forced_op(point, nodes, bus, bias, overrides=None):
-    """VREF of an operating point started from the running state with the upper bus and the bias line
-    moved to the given voltages."""
-    start = dict(nodes, **{"xdut.bus": bus, "xdut.bn": bias})
-    lines = bench_lines(point, "bandgap", overrides) + nodeset(start)
-    control = ["op", "let vref_v = v(vref)", "print vref_v"]
-    return ngspice(f"forced op at {point['name']}", lines, control, ["vref_v"])
-
-
 def settling(point, nodes, state, overrides=None, stop_us=61):
     """VREF on a transient from a forced state. From off, EN rises 1 us into the run, after the power-down
     operating point (upper bus, PD and o1 at VDDA, bias line at VSSA). From on, the upper bus is held at
@@ -617,12 +608,13 @@ def check(facts, cells):
         figures["shrunk_margin_deg"] = seeds.run(point, lambda nodes: phase_margin(point, nodes, shrunk))[
             "phase_margin_deg"]
         figures["tail_floor_v"] = 0.0
-        for state, (bus, bias) in (("off", (point["vdd"], 0.0)), ("on", (0.0, point["vdd"]))):
-            forced = seeds.run(point, lambda nodes: forced_op(point, nodes, bus, bias, overrides))
-            figures[f"vref_from_{state}_mv"] = (forced["vref_v"] - figures["vref_v"]) * 1e3
+        # An operating point started from a nodeset with the buses moved found no solution at slow_cold 1.65 V,
+        # so the state that each forced transient comes to rest in stands for the operating point from it.
+        for state in ("off", "on"):
             settled = seeds.run(point, lambda nodes: settling(point, nodes, state, overrides))
             figures[f"settle_{state}_mv"] = (settled["vref_50us"] - figures["vref_v"]) * 1e3
             figures[f"settle_{state}_end_mv"] = (settled["vref_end"] - figures["vref_v"]) * 1e3
+            figures[f"vref_from_{state}_mv"] = figures[f"settle_{state}_end_mv"]
         results["points"][key] = figures
         print(f"ran {point['name']}", flush=True)
 
@@ -657,7 +649,7 @@ def print_results(results):
               f"{figures['vref_from_off_mv']:>8.4f} {figures['vref_from_on_mv']:>8.4f} "
               f"{figures['settle_off_mv']:>9.4f} {figures['settle_on_mv']:>8.4f} "
               f"{figures['tail_v']:>7.3f} {figures['bias_ua']:>8.3f} {figures['gm6_us']:>7.2f}")
-    print("op off/on: VREF of an op started with the bus and bias line forced, minus the op, mV")
+    print("op off/on: VREF where the transient from the forced state comes to rest, minus the op, mV")
     print("off/on 50us: VREF 50 us after EN rises (off) or after the forced state is released (on), minus the op, mV")
     print(f"zero slope at code {results['zero_slope_code']:.2f} at typical")
 

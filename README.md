@@ -22,7 +22,7 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `pass_tree` | the bandgap's 16-way binary pass tree, 30 sg13_hv_pmos switches with their n-well on NW |
 | `pair_bg` | the bandgap's input pair, cross-coupled, 200 um2 per device |
 | `pair_min` | the smallest legal pair |
-| `cmim_miller`, `cmim_bias` | the Miller capacitor (5.4 pF) and the bias loop capacitor (20 x 20 um) |
+| `cmim_miller`, `cmim_bias` | the Miller capacitor (4.06 pF) and the bias loop capacitor (20 x 20 um) |
 | `cmim_large` | a 21.7 pF decap, the density point |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
