@@ -89,8 +89,8 @@ def test_target_count_takes_the_squarest_grid():
 # MATRIX
 def test_matrix_cells_follow_the_first_choices():
     miller = cell("cmim_miller")
-    assert miller.grid() == (2, 2)
-    assert miller.drawn_pf() == pytest.approx(5.4, rel=0.01)
+    assert miller.grid() == (1, 3)
+    assert miller.drawn_pf() == pytest.approx(4.06, rel=0.01)
     bias = cell("cmim_bias")
     assert bias.units == 1 and (bias.width_um, bias.length_um) == (20.0, 20.0)
     assert bias.drawn_pf() == pytest.approx(0.6, rel=0.01)

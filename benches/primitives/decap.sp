@@ -23,7 +23,7 @@ print large_pf
 
 * Cell areas (um2) from the drawn sizes, ring included; they must follow pegref.cells, which
 * tests/test_decap_bench.py checks. Only the large cell's density is judged.
-let miller_density_ff = 1000 * miller_pf / (64.36 * 64.36)
+let miller_density_ff = 1000 * miller_pf / (94.96 * 33.76)
 let bias_density_ff = 1000 * bias_pf / (23.76 * 23.76)
 let density_ff_per_um2 = 1000 * large_pf / (124.96 * 124.96)
 print miller_density_ff
