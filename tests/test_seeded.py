@@ -46,7 +46,7 @@ def test_good_run_prints_the_figures_from_the_seed(tmp_path):
     result, figures = seeded(tmp_path)
     assert result.returncode == 0, result.stderr
     assert set(figures) == {"vout_v", "idd_ua"}
-    assert "attempt 1 (gminsteps=1) ran" in result.stderr
+    assert "attempt 1 (gminsteps=1, mean seed) ran" in result.stderr
 
     # the bench deck starts from every node of the seed, averaged over its time span
     seed = time_average(tmp_path / "seed.dat")
@@ -94,6 +94,13 @@ def test_seed_weighs_each_point_by_its_time_step(tmp_path):
     assert starts["xdut.mid"] == pytest.approx((0.5 * 1 + 1.25 * 2) / 3, rel=1e-9)
 
 
+def test_second_start_is_the_last_point(tmp_path):
+    result, figures = seeded(tmp_path, table="uneven.dat")
+    assert result.returncode == 0, result.stderr
+    found = re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", (tmp_path / "seed_last.inc").read_text(), flags=re.M)
+    assert {name: float(value) for name, value in found}["out"] == pytest.approx(3.0, rel=1e-9)
+
+
 def test_table_without_single_scale_is_refused(tmp_path):
     result, figures = seeded(tmp_path, table="scale_per_vector.dat")
     refused(result, figures, "wr_singlescale unset")
@@ -130,9 +137,11 @@ def test_bad_seed_table_is_refused(tmp_path, table, words):
 def test_bench_that_never_solves_fails_every_attempt(tmp_path):
     result, figures = seeded(tmp_path, bench="unsolvable.sp")
     refused(result, figures, "every attempt failed")
-    for number, options in enumerate(("gminsteps=1", "gminsteps=50", "gminsteps=0"), start=1):
-        assert f"attempt {number} ({options}) failed" in result.stderr
+    attempts = [(options, start) for options in ("gminsteps=1", "gminsteps=50", "gminsteps=0") for start in ("mean", "last")]
+    for number, (options, start) in enumerate(attempts, start=1):
+        assert f"attempt {number} ({options}, {start} seed) failed" in result.stderr
         assert f"bench{number}.sp" in result.stderr
+    assert "attempt 7" not in result.stderr
     assert "vout_v" not in result.stdout
 
 

@@ -8,8 +8,9 @@ script ends in `wrdata seed.dat all` with wr_vecnames and wr_singlescale set, an
 voltage of that last point as a .nodeset. The nodesets only choose where Newton starts, so the bench's operating
 points are solved as in any other deck, and a failed one still voids the run (the fallback stays off).
 
-Should an analysis still fail, the bench deck runs again with each of a fixed list of stepping options in turn, and
-the first run in which no analysis fails gives the figures. Every attempt solves the same equations at the same
+Should an analysis still fail, the bench deck runs again from the seed's last point instead of its mean, and then with
+each of a fixed list of stepping options in turn, and the first run in which no analysis fails gives the figures.
+Which start converges changes with the last digits of the seed. Every attempt solves the same equations at the same
 tolerances, and the log names the one that ran.
 """
 
@@ -56,8 +57,9 @@ def compose(title, includes, body):
     return "\n".join([title, *(f".include {path}" for path in includes), *body]) + "\n"
 
 
-def seed_nodes(path):
-    """Node voltages of a wrdata table written with wr_vecnames and wr_singlescale, averaged over its time span.
+def seed_nodes(path, last=False):
+    """Node voltages of a wrdata table written with wr_vecnames and wr_singlescale, averaged over its time span,
+    or those of its last point.
 
     A settled seed reads its last point. A loop that rings, as with a shrunk Miller capacitor, reads near the
     middle of its swing, from where Newton still reaches the operating point. Device-internal nodes (names with #)
@@ -97,7 +99,9 @@ def seed_nodes(path):
     for column, name in enumerate(names[1:], start=1):
         if "#" in name or name == "time":
             continue
-        if span > 0:
+        if last:
+            value = table[-1][column]
+        elif span > 0:
             area = sum((times[row + 1] - times[row]) * (table[row][column] + table[row + 1][column]) / 2
                        for row in range(len(table) - 1))
             value = area / span
@@ -151,21 +155,24 @@ def main(argv=None):
         run(seed_deck, folder, folder / "seed.log")
         nodes = seed_nodes(table)
         (folder / "seed.inc").write_text("\n".join(nodeset_lines(nodes)) + "\n")
+        (folder / "seed_last.inc").write_text("\n".join(nodeset_lines(seed_nodes(table, last=True))) + "\n")
         print(f"seeded: {len(nodes)} node voltages from {args.seed}", file=sys.stderr)
 
         # BENCH
         title, body = read_deck(args.bench)
         failures = []
-        for number, options in enumerate(ATTEMPTS, start=1):
+        attempts = [(options, start) for options in ATTEMPTS for start in ("mean", "last")]
+        for number, (options, start) in enumerate(attempts, start=1):
+            seed_file = folder / ("seed.inc" if start == "mean" else "seed_last.inc")
             bench_deck = folder / f"bench{number}.sp"
-            bench_deck.write_text(compose(title, [*includes, str(folder / "seed.inc")], [f".option {options}", *body]))
+            bench_deck.write_text(compose(title, [*includes, str(seed_file)], [f".option {options}", *body]))
             try:
                 output = run(bench_deck, folder, folder / f"bench{number}.log")
             except SeedError as error:
                 failures.append(str(error))
-                print(f"seeded: attempt {number} ({options}) failed: {error}", file=sys.stderr)
+                print(f"seeded: attempt {number} ({options}, {start} seed) failed: {error}", file=sys.stderr)
                 continue
-            print(f"seeded: attempt {number} ({options}) ran", file=sys.stderr)
+            print(f"seeded: attempt {number} ({options}, {start} seed) ran", file=sys.stderr)
             break
         else:
             raise SeedError(f"every attempt failed: {'; '.join(failures)}")
