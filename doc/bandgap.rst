@@ -81,34 +81,35 @@ point           VREF (V)    IDDA      phase        PSR at      settling     sett
                             (uA)      margin       1 kHz       from off     from on
                                       (deg)        (dB)        (us)         (us)
 ==============  ==========  ========  ===========  ==========  ============  ============
-typical 1.65                          84.9         PSR_T165    12.4         5.3
-typical 3.3     1.045747    19.40     85.9         PSR_T33     6.0          6.2
-slow_cold 1.65  1.048037              90.2         PSR_S165    14.2         5.7
-slow_cold 3.3               14.30     91.5         PSR_S33     8.6          8.0
-fast_hot 1.65   1.040051              79.3         PSR_F165    10.4         5.0
-fast_hot 3.3                27.95     79.9         PSR_F33     7.1          5.0
+typical 1.65                          76.8         -63.4       12.1         4.4
+typical 3.3     1.045747    19.40     77.6         -84.0       6.1          7.1
+slow_cold 1.65  1.048037              82.6         -70.6       12.8         4.5
+slow_cold 3.3               14.30     83.6         -84.0       8.2          8.9
+fast_hot 1.65   1.040051              70.6         -44.3       10.2         4.3
+fast_hot 3.3                27.95     71.0         -83.0       7.0          4.0
 ==============  ==========  ========  ===========  ==========  ============  ============
 
-VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.200 mV at typical, 0.103 mV at slow_cold and 0.682 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.083 mV. With EN low the block draws at most 1.69 nA (fast_hot, 3.3 V).
+VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.200 mV at typical, 0.103 mV at slow_cold and 0.682 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.083 mV (fast_hot). With EN low the block draws at most 1.69 nA (fast_hot, 3.3 V).
 
 Against the limits and the project's targets:
 
 - supply_current: 27.95 uA against 50 uA, 22.05 uA of margin, and 2.05 uA under the 30 uA target.
-- phase_margin: 79.3 degrees against 50, 29.3 degrees of margin, and 19.3 over the 60 degree target.
-- settling: at most 14.2 us against the 50 us target and the 60 us that READY needs (goal startup_settle_us), and the error 0.0005 mV against 10 mV.
-- supply_rejection: PSR_SUMMARY
+- phase_margin: 70.6 degrees against 50, 20.6 degrees of margin, and 10.6 over the 60 degree target.
+- settling: at most 12.8 us against the 50 us target and the 60 us that READY needs (goal startup_settle_us), and the error at most 0.0005 mV against 10 mV.
+- supply_rejection: missed at fast_hot and 1.65 V, -44.3 dB against the -60 dB limit (15.7 dB short) and the -70 dB target. The other five points read -63.4 to -84.0 dB, and typical 1.65 V misses the target by 6.6 dB. H7 saw -62.5 dB at that point on the second sketch. The cause is open; a design change that levels the drain voltages of the upper sources (a lift between the emitters and RL) is being tried and is not in this tree.
 - line_change: 0.68 mV against 10 mV.
 - operating_point: 1.0401 to 1.0480 V inside 0.9 to 1.4 V.
 - power_down_current: 1.69 nA against 100 nA.
-- untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00742 over 40 samples, so 3 sigma is 2.2 % against 1 %. The plan expected about 1.7 % at M = 4.
+- untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00743 over 40 samples, so 3 sigma is 2.2 % against 1 %. The plan expected about 1.7 % at M = 4.
 
-The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the margin reads -18 to -28 degrees.
+The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the sizing run read -31 to -39 degrees (``doc/bandgap_sizing.txt``).
 
 What is open
 ------------
 
 - Every row waits for the layout of step 5, and the temperature and trim rows for the temp and trim benches.
-- SIZING_OPEN
+- supply_rejection at fast_hot and 1.65 V, above.
+- The loop bench's seed holds the loop with a 5 pF bench capacitor from o1 to LPO (see below), so a loop that rings on its own still seeds. The sizing run's own seeds have no such capacitor.
 
 Operating points in the benches
 -------------------------------
@@ -121,8 +122,8 @@ ngspice 45 finds no operating point of this block from its default guess. Two th
 The fixes, each from runs on this tree on 25 December 2026:
 
 - The dummies are drawn but not netlisted (``pegref/primitives/npn_array.py``). Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. ``signoff run signoff/primitives.toml`` still passes LVS on every cell without them in the schematic, and the matching check counts them in the extracted netlist, where they remain.
-- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again with ``gminsteps=50`` and then ``gminsteps=0``, and the log names the attempt that ran.
+- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran.
 - The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
 - The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
 
-With these, every operating point of the dcop, psr, loop, startup and vdda benches converged at its first attempt at the three corners and both supplies. Without the dummies and from the seed, an operating point takes about 1 s, where it took 15 to 80 s of stepping before.
+In the bandgap run, 66 of the 67 bench runs converged at their first attempt. The vdda sweep at slow_cold failed its first point from the seed's mean and ran from its last point, the second attempt. Without the dummies and from the seed, an operating point takes about 1 s, where it took 15 to 80 s of stepping before.

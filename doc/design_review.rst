@@ -141,52 +141,52 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - The amplifier's bias hung from a bus that the upper bus biased, a second positive loop. VREF latched near VDDA and the phase margin read -60 to -65 degrees.
      - high
      - The tail and the second-stage sink come from a beta-multiplier of their own (``mirror_bm_pmos`` and ``mirror_bias_nmos``).
-     - phase_margin: PHASE_MARGIN. settling_from_off and settling_from_on: SETTLING_ERROR. operating_point: OPERATING_POINT. The forced-state runs of the startup bench end on the operating point at every point.
+     - phase_margin: 70.6 to 83.6 degrees on the schematic in the bandgap run (limit 50, target 60). settling_from_off and settling_from_on: at most 0.0005 mV in the bandgap run. operating_point: 1.0401 to 1.0480 V in the bandgap run. The forced-state runs of the startup bench end on the operating point at every point.
    * - H2
      - Start-up never settled, the oscillation of H1.
      - high
      - As H1.
-     - settling_time_from_off and settling_time_from_on: SETTLING_TIME, and the goal startup_settle_us (at most 60 us).
+     - settling_time_from_off and settling_time_from_on: at most 12.8 us in the bandgap run, and the goal startup_settle_us (at most 60 us).
    * - H3
      - R2 = 4.7 R1 was the whole ladder, which put zero slope outside the trim range.
      - medium
      - The sizing code sets R2 from the simulated slopes (zero slope at 4.571 R1, the middle tap at 4.608 R1).
-     - drift, drift_mismatch and the trim rows: TEMP_STATUS
+     - drift, drift_mismatch and the trim rows, whose temp and trim benches come next (issue 9), pending. The sizing run puts zero slope at code 6.35 at typical.
    * - H4
      - Five branches near 4 uA drew 37.8 uA at fast_hot and 3.3 V.
      - medium
      - Branches near 3 uA at 27 C.
-     - supply_current: SUPPLY_CURRENT.
+     - supply_current: 27.95 uA at fast_hot and 3.3 V in the bandgap run (limit 50, target 30).
    * - H5
      - Sweeps hopped between operating points.
      - high
      - The sweeps are continuations from a seeded first point, and the vdda and temp post commands fail a curve that is not smooth.
-     - line_change: LINE_CHANGE. The temp bench: TEMP_STATUS
+     - line_change: at most 0.68 mV in the bandgap run, with the largest step between neighbouring points 0.083 mV. The temp bench's smoothness figure comes with the bench, pending.
    * - H6
      - Without a nulling resistor, 3.75 pF gave 42 degrees.
      - medium
      - RZ of 40 rppd units (110.7 kohm, 1.6 / gm6) in series with 4.06 pF (three 30 um units).
-     - phase_margin (above) and the fault compensation_shrunk: COMPENSATION_FAULT.
+     - phase_margin (above) and the fault compensation_shrunk: caught in the bandgap run; the sizing run read -31 to -39 degrees at one tenth.
    * - H7
      - Supply rejection at fast_hot 1.65 V read -62.5 dB.
      - low
-     - PSR_FIX
-     - supply_rejection: SUPPLY_REJECTION.
+     - None yet. The rejection at fast_hot and 1.65 V fell to -44.3 dB on this design; a lift that levels the drain voltages of the upper sources is being tried.
+     - supply_rejection: missed at fast_hot and 1.65 V, -44.3 dB in the bandgap run (limit -60, target -70), pending; -63.4 to -84.0 dB at the other five points.
    * - H8
      - With its own bias the amplifier could hold the core off (ss, 1.65 V, VREF at 10.6 mV).
      - high
      - A weak PMOS injects into x while the core is off, and the bias cell has a kick of its own.
-     - settling_from_off and operating_point (above), and the fault startup_removed, which cuts both injectors: STARTUP_FAULT. See B4 for what we saw with the core injector alone cut.
+     - settling_from_off and operating_point (above), and the fault startup_removed, which cuts both injectors: caught in the bandgap run. See B4 for what we saw with the core injector alone cut.
    * - H9
      - 0.55 kohm taps gave 25 mV of range at 3 uA.
      - medium
      - Taps of 0.026 R1 (3.88 um wide segments, 719 ohm).
-     - trim_range and trim_step: TRIM_STATUS
+     - trim_range and trim_step, with the trim bench, pending. The sizing table gives 2.19 mV steps and 32.8 mV of range.
    * - H10
      - Sweeps accepted points that are no solution, and the sketches needed self-heating off and rshunt.
      - high
      - A point counts only where branch 1 and branch 3 agree within 5 %, the fallback is off, no rshunt, self-heating at the kit's default.
-     - The vdda post command's point checks in line_change (above). The temp bench's point checks: TEMP_STATUS
+     - The vdda post command's point checks in line_change (above). The temp bench's point checks (``pegref/analysis/temp.py`` and its tests) are written; the bench is pending.
    * - H11
      - A failed operating point came back as an unsettled transient state.
      - high
@@ -196,7 +196,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - A measure interval past the sweep was clipped without a word.
      - high
      - The temp bench pins each interval with ``find ... at=`` at both ends.
-     - The fault measure_out_of_interval: TEMP_FAULTS
+     - The fault measure_out_of_interval, with the temp bench, pending.
 
 Findings while building the bandgap on the schematic
 ----------------------------------------------------
@@ -228,7 +228,7 @@ These came up in step 4, from runs on this tree on 25 December 2026.
      - The run from off starts in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the buses.
      - settling_from_off at all six points (above).
    * - B4
-     - With only the core injector cut (its drain moved off x), the block still started at all six points (7.7 to 17 us from off), and the fault did not fail settling_from_off. The bias cell's kick and the second-stage sink start the core on their own there.
+     - With only the core injector cut (its drain moved off x), the block still started at all six points (7.7 to 17 us from off, in a fault run before the Miller capacitor went from four units to three), and the fault did not fail settling_from_off. ``test_core_injector_alone_cut_reads_bad`` keeps the case as a listed miss. The bias cell's kick and the second-stage sink start the core on their own there.
      - medium
      - The fault startup_removed cuts both injectors. Whether the core injector is needed at all (H8 found the core held off at ss, 1.65 V on the second sketch) is a question for the layout step.
      - startup_removed (above).

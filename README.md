@@ -6,12 +6,12 @@ Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and i
 
 ## Status
 
-Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap and the bias tree are not built yet, so `signoff run signoff/bandgap.toml` ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, line change, start-up and power-down rows are met on the schematic at three corners and both supplies, two faults are caught, and supply rejection at fast_hot and 1.65 V is still missed (`doc/bandgap.rst`). Its layout, its temperature and trim benches and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 | cell | what it is |
 |---|---|
-| `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies |
-| `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies |
+| `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies (drawn, not netlisted) |
+| `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies (drawn, not netlisted) |
 | `rppd_bandgap` | the bandgap's resistors: R1, the ladder R2 with 16 taps, RL, RB and RZ interleaved in one row of 1 x 10.5 um segments |
 | `rppd_narrow` | the narrowest legal segment (0.5 um) in a small array of two groups and two taps |
 | `mirror_bg_pmos` | the bandgap's upper bus: MP1, MP2, MP3 and the IPTAT source, 2 units of sg13_hv_pmos 4/8 each |
@@ -20,10 +20,12 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `mirror_ptat_nmos`, `mirror_const_nmos` | the bias tree's NMOS mirrors, a diode against four outputs |
 | `mirror_k4` | K = 4 against one diode, the extreme point |
 | `pass_tree` | the bandgap's 16-way binary pass tree, 30 sg13_hv_pmos switches with their n-well on NW |
-| `pair_bg` | the bandgap's input pair, cross-coupled, 200 um2 per device |
+| `pair_bg` | the bandgap's input pair, cross-coupled, 480 um2 per device |
 | `pair_min` | the smallest legal pair |
 | `cmim_miller`, `cmim_bias` | the Miller capacitor (4.06 pF) and the bias loop capacitor (20 x 20 um) |
 | `cmim_large` | a 21.7 pF decap, the density point |
+| `switch_pmos`, `switch_nmos`, `switch_weak_pmos` | the bandgap's second stage, enable switches and start-up devices, in rows |
+| `trim_pmos`, `trim_nmos` | the bandgap's trim inverters |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
 See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them, whose decks are in `benches/studies/`.
@@ -37,7 +39,7 @@ make          # the venv, then every layout, netlist and pin list into build/, a
 make check    # the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
 ```
 
-The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout, numpy and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
+The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout, numpy, spicelib and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
 
 ## Tools
 
@@ -49,7 +51,7 @@ The first `make` creates `.venv` and installs the Python packages that `pyprojec
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python 3.11 with its venv module | the library, and the `.venv` that make creates |
-| pytest, klayout, numpy (Python packages) | the unit tests and the own checks, installed into `.venv` by make |
+| pytest, klayout, numpy, spicelib (Python packages) | the unit tests, the own checks and the reading of ngspice's binary raw files, installed into `.venv` by make |
 | GNU make, rsync | the build and the lock copy |
 
 Only a `SIGNOFF PASS` line from `signoff run` is a sign-off. OPEN means that everything that failed is on the pending list, so an OPEN cell is not signed off.
@@ -62,7 +64,8 @@ The lab document that the specification started from ("How to Design Bandgap Cir
 |---|---|
 | `pegref/primitives/` | one module for each primitive, and `centroid.py`, the group assignment they share |
 | `pegref/checks/` | the own rule and matching measurements, run by signoff as the `rules` bench |
-| `pegref/analysis/` | the point and smoothness checks of swept bandgap curves, and the post command of the `vdda` bench (`doc/analysis.rst`) |
+| `pegref/analysis/` | the point and smoothness checks of swept bandgap curves, the post commands of the `vdda` and `temp` benches, the trim choice, and `seeded.py`, which runs a bandgap bench from a settled power-up (`doc/analysis.rst`, `doc/bandgap.rst`) |
+| `pegref/blocks/bandgap/` | the bandgap's sizing code, the parameters it writes and its netlist from the primitives |
 | `pegref/tile.py` | `primitive_tile`, every matrix cell side by side |
 | `pegref/cells.py` | the cells of the matrix and their parameters |
 | `pegref/views.py` | netlist and pin list writer, and the call that draws a cell in KLayout |
