@@ -1,3 +1,4 @@
+import sys
 from dataclasses import dataclass
 
 import numpy
@@ -170,3 +171,20 @@ def check(x, vref, i1r1, i3r1):
         worst_mismatch=float(apart[worst]),
         worst_mismatch_at=worst,
     )
+
+
+def report(prefix, result, figures, detail):
+    """A post command's output: detail on stderr under prefix, the figures on stdout only for a curve that passed.
+
+    Returns the exit status, 1 for a failed curve."""
+    for line in detail:
+        print(f"{prefix}: {line}", file=sys.stderr)
+    if not result.passed:
+        for line in result.problems():
+            print(f"{prefix}: fail: {line}", file=sys.stderr)
+        print(f"{prefix}: fail: {len(result.rejected)} points rejected, {len(result.hops)} hops; no figure printed",
+              file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    return 0

@@ -6,7 +6,7 @@ import sys
 import numpy
 from spicelib import RawRead
 
-from pegref.analysis.sweep import BRANCH_TOLERANCE, SweepError, check
+from pegref.analysis.sweep import BRANCH_TOLERANCE, SweepError, check, report
 from pegref.analysis.trim import TrimError, read_values
 
 LOW_C = -40.0
@@ -167,17 +167,7 @@ def main(argv=None):
         library.removeHandler(handler)
         library.propagate = True
 
-    for line in detail:
-        print(f"temp: {line}", file=sys.stderr)
-    if not result.passed:
-        for line in result.problems():
-            print(f"temp: fail: {line}", file=sys.stderr)
-        print(f"temp: fail: {len(result.rejected)} points rejected, {len(result.hops)} hops; no figure printed",
-              file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("temp", result, figures, detail)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import pathlib
 import re
 import sys
 
-from pegref.analysis.sweep import BRANCH_TOLERANCE, SweepError, check
+from pegref.analysis.sweep import BRANCH_TOLERANCE, SweepError, check, report
 
 VDDA_LOW_V = 1.65
 VDDA_HIGH_V = 3.3
@@ -86,17 +86,7 @@ def main(argv=None):
     except SweepError as error:
         print(f"vdda: error: {error}", file=sys.stderr)
         return 2
-    for line in detail:
-        print(f"vdda: {line}", file=sys.stderr)
-    if not result.passed:
-        for line in result.problems():
-            print(f"vdda: fail: {line}", file=sys.stderr)
-        print(f"vdda: fail: {len(result.rejected)} points rejected, {len(result.hops)} hops; no figure printed",
-              file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("vdda", result, figures, detail)
 
 
 if __name__ == "__main__":
