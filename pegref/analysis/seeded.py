@@ -3,10 +3,11 @@
 ngspice 45 finds no operating point of the bandgap from scratch at most corners: Newton, gmin and source stepping
 all fail on the amplifier's output node and the rppd segments' inner nodes, and source stepping stalls below 0.2 V
 of supply, where every device is off. A transient from a supply ramp settles at every corner, and an operating point
-started from a .nodeset of its last point converges. So a command bench runs two decks: the seed deck, whose control
-script ends in `wrdata seed.dat all` with wr_vecnames and wr_singlescale set, and then the bench deck with every node
-voltage of that last point as a .nodeset. The nodesets only choose where Newton starts, so the bench's operating
-points are solved as in any other deck, and a failed one still voids the run (the fallback stays off).
+started from a .nodeset of the settled state converges. So a command bench runs two decks: the seed deck, whose
+control script ends in `wrdata seed.dat all` with wr_vecnames and wr_singlescale set, and then the bench deck with
+every node voltage of the table, averaged over its time span, as a .nodeset. The nodesets only choose where Newton
+starts, so the bench's operating points are solved as in any other deck, and a failed one still voids the run (the
+fallback stays off).
 
 Should an analysis still fail, the bench deck runs again from the seed's last point instead of its mean, and then with
 each of a fixed list of stepping options in turn, and the first run in which no analysis fails gives the figures.
