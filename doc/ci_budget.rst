@@ -8,7 +8,7 @@ All times below were measured on this machine with every process pinned to two c
 Signoff checks
 --------------
 
-Each check was run alone with ``signoff run signoff/NAME.toml --only CHECK`` after ``make``, with the 18 primitive cells (the npn, rppd, mirror, pair and cmim cells and ``primitive_tile``), the benches npn, rppd, mirror, pair, decap and rules, and the four faults in place. The ten MOS cells and the tile are extracted with wire resistance.
+These times are from step 3 and were not measured again. Each check was run alone with ``signoff run signoff/NAME.toml --only CHECK`` after ``make``, with the 18 primitive cells (the npn, rppd, mirror, pair and cmim cells and ``primitive_tile``), the benches npn, rppd, mirror, pair, decap and rules, and the four faults in place. The ten MOS cells and the tile are extracted with wire resistance.
 
 ================  ========  ==========  ==========  ==================================================================
 configuration     check     wall (s)    CPU (s)     what it ran
@@ -45,19 +45,38 @@ cell           drc (s)     lvs (s)     pex (s)
 
 About 8 s of a DRC run is the deck's own start-up. A bench costs about 0.2 s for each corner or sample run on an operating point (measured in the first step). The pair bench repeats its operating point up to 13 times a run, and we did not time it alone. The faults check rebuilds the project copy, so each further fault costs the cells its patch touches and one check.
 
+Bandgap on the schematic
+------------------------
+
+The bandgap configuration now runs six benches on the schematic (dcop with 40 mismatch samples, vdda, psr, loop, startup and pd) and two faults. We did not time its checks alone with ``--only``. The times below are signoff's own figures from the whole run that follows, where both configurations shared the two cores, so they overstate what each check costs alone.
+
+================  ========  ==========  ==================================================================
+configuration     check     wall (s)    what it ran
+================  ========  ==========  ==================================================================
+primitives        drc       55          kit deck on the 23 cells
+primitives        lvs       79          Magic and Netgen on the 23 cells
+primitives        pex       162         Magic extraction, 16 cells with wire resistance
+primitives        spec      392         five benches at 3 corners and 40 samples each, rules once
+primitives        faults    345         four faults, each a ``make`` in a copy and one check
+bandgap           spec      848         six benches, each seeded by a supply ramp, 67 runs in all
+bandgap           faults    215         compensation_shrunk and startup_removed, each on one row
+================  ========  ==========  ==================================================================
+
+A seeded bandgap run costs its seed (a 70 us transient, about 5 s) and its bench, which is about 1 s for an operating point and 30 s for the startup bench's two 200 us transients.
+
 Whole run
 ---------
 
-``.ci/run`` on a clean clone, with a copy of the shared folder beside it, an empty HOME and ``CI=true``, pinned to two cores. The venv is created inside the make stage.
+``.ci/run`` on a clean clone at the commit that brought the bandgap benches, with a copy of the shared folder beside it, an empty HOME and ``CI=true``, pinned to two cores. The venv is created inside the make stage.
 
 ==============  ==========
 stage           wall (s)
 ==============  ==========
-apt packages    3
+apt packages    2
 tools           0
-make            47
-make check      216
-total           266
+make            100
+make check      1302
+total           1404
 ==============  ==========
 
-Inside make check the unit tests took 31 s and the two signoff configurations, run at the same time, 185 s. The whole run took 428 s of CPU time (398.3 s user and 29.6 s system). That is 4.4 minutes of wall time and 7.1 core-minutes, against 45 minutes serial and 100 core-minutes. The primitives now use about a tenth of the core budget, and the blocks' transient, temperature and Monte Carlo benches on extracted netlists will take most of what is left.
+Inside make check the unit tests took 238 s and the two signoff configurations, run at the same time, 1064 s. The whole run took 2244 s of CPU time (2166.2 s user and 78.2 s system). That is 23.4 minutes of wall time and 37.4 core-minutes, against 45 minutes serial and 100 core-minutes. The temp bench's 40 samples of step 4 are not in it yet; the plan gives them about 25 core-minutes.
