@@ -70,10 +70,19 @@ def make(primitive, name, parameters):
         kind = PRIMITIVES[primitive]
     except KeyError:
         raise ValueError(f"no primitive {primitive!r}; known: {', '.join(sorted(PRIMITIVES))}") from None
+    if primitive == "tile" and "cells" in parameters:
+        parameters = {**parameters, "cells": tile_cells(parameters["cells"])}
     try:
         return kind(name=name, **parameters)
     except TypeError as error:
         raise ValueError(f"{primitive}: {error}") from None
+
+
+def tile_cells(names):
+    """Build the matrix cells a tile names, which stay names in its parameters so they pass through JSON."""
+    if not isinstance(names, (list, tuple)) or not all(isinstance(name, str) for name in names):
+        raise ValueError(f"tile: cells must be a list of cell names, not {names!r}")
+    return [cell(name) for name in names]
 
 
 def cell(name):

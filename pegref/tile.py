@@ -15,7 +15,7 @@ class PrimitiveTile:
     """Matrix cells side by side in one cell, their rings joined on VSSA."""
 
     name: str
-    cells: tuple
+    cells: tuple  # built cells, left to right
 
     def __post_init__(self):
         object.__setattr__(self, "cells", tuple(self.cells))
@@ -23,24 +23,20 @@ class PrimitiveTile:
             raise TileError(f"cell name {self.name!r} is not a plain identifier")
         if not self.cells:
             raise TileError("a tile needs at least one cell")
-        if len(set(self.cells)) != len(self.cells):
+        names = [child.name for child in self.cells]
+        if len(set(names)) != len(names):
             raise TileError("a tile holds each cell once")
-        if self.name in self.cells:
+        if self.name in names:
             raise TileError("a tile cannot hold itself")
-        for child in self.children():
+        for child in self.cells:
             if "VSSA" not in child.ports():
                 raise TileError(f"{child.name} has no VSSA port")
-
-    def children(self):
-        from pegref.cells import cell
-
-        return [cell(name) for name in self.cells]
 
     def placements(self):
         """(child, x offset in nm) from left to right, every child's extent starting at y = 0."""
         x = 0
         placed = []
-        for child in self.children():
+        for child in self.cells:
             placed.append((child, x))
             x += round(child.pins()["size_um"][0] * 1000) + GAP
         return placed
@@ -51,14 +47,14 @@ class PrimitiveTile:
         return "VSSA" if port == "VSSA" else f"{child.name}_{port}"
 
     def ports(self):
-        names = [self.port_name(child, port) for child in self.children() for port in child.ports() if port != "VSSA"]
+        names = [self.port_name(child, port) for child in self.cells for port in child.ports() if port != "VSSA"]
         return names + ["VSSA"]
 
     def netlist(self):
         """The children's subcircuits and the tile's, written from the parameters alone."""
-        text = "".join(child.netlist() for child in self.children())
+        text = "".join(child.netlist() for child in self.cells)
         lines = [f".subckt {self.name} {' '.join(self.ports())}"]
-        for child in self.children():
+        for child in self.cells:
             nets = " ".join(self.port_name(child, port) for port in child.ports())
             lines.append(f"x{child.name} {nets} {child.name}")
         lines.append(f".ends {self.name}")

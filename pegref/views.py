@@ -39,9 +39,13 @@ def module_files(module, seen=None):
 
 def cell_sources(name):
     """Every file whose change can change a cell's layout, for make."""
-    primitive, _ = MATRIX[name]
-    # The matrix module imports every primitive, but a cell other than the tile reads only its parameters there.
+    primitive, parameters = MATRIX[name]
+    # The matrix module imports every primitive, but a cell reads only its parameters there.
     files = module_files(PRIMITIVES[primitive].__module__)
+    # the tile gets its cells from the matrix, so its own imports miss their primitives
+    if primitive == "tile":
+        for child in parameters["cells"]:
+            files |= {ROOT / source for source in cell_sources(child)}
     files |= {ROOT / "pegref" / "cells.py", ROOT / "pegref" / "views.py", ROOT / "scripts" / "draw_cell.py"}
     files |= module_files("pegref.blocks.bandgap.parameters")  # the bandgap's matrix points
     return sorted(str(path.relative_to(ROOT)) for path in files)

@@ -3,6 +3,7 @@ from dataclasses import dataclass
 import pytest
 
 import pegref.cells
+from pegref.cells import make
 from pegref.tile import GAP, PrimitiveTile, TileError
 
 
@@ -40,10 +41,14 @@ def children(monkeypatch):
     return known
 
 
+def tile(children, names):
+    return PrimitiveTile("tile", [children[name] for name in names])
+
+
 def test_bar_spans_the_gap_between_rings(children):
     children["left"] = Child("left", [PTAP])
     children["right"] = Child("right", [PTAP])
-    [bar] = PrimitiveTile("tile", ["left", "right"]).bars()
+    [bar] = tile(children, ["left", "right"]).bars()
     # ring outer edges at 9.6 um and 10 + 2 + 0.4 um, each overlapped by the bar
     assert bar == (9600 - 600, 400, 10000 + GAP + 400 + 600, 400 + 600)
 
@@ -58,15 +63,15 @@ def test_cell_without_a_vssa_ptap_ring_is_refused(children):
     children["left"] = Child("left", [PTAP])
     children["bare"] = Child("bare", [NTAP])
     with pytest.raises(TileError, match="bare has no ptap ring on VSSA"):
-        PrimitiveTile("tile", ["left", "bare"]).bars()
+        tile(children, ["left", "bare"]).bars()
 
 
 def test_ports_are_prefixed_and_vssa_is_shared(children):
     children["left"] = Child("left", [PTAP])
     children["right"] = Child("right", [PTAP], port_names=("B", "VDDA", "VSSA"))
-    tile = PrimitiveTile("tile", ["left", "right"])
-    assert tile.ports() == ["left_A", "right_B", "right_VDDA", "VSSA"]
-    assert "xright right_B right_VDDA VSSA right" in tile.netlist()
+    joined = tile(children, ["left", "right"])
+    assert joined.ports() == ["left_A", "right_B", "right_VDDA", "VSSA"]
+    assert "xright right_B right_VDDA VSSA right" in joined.netlist()
 
 
 @pytest.mark.parametrize("cells, words", [
@@ -80,13 +85,36 @@ def test_refused_tiles(children, cells, words):
     children["tile"] = Child("tile", [PTAP])
     children["novssa"] = Child("novssa", [PTAP], port_names=("A",))
     with pytest.raises(TileError, match=words):
-        PrimitiveTile("tile", cells)
+        tile(children, cells)
 
 
 def test_well_nets_take_the_tile_port_name(children):
     children["left"] = Child("left", [PTAP])
     children["pmos"] = Child("pmos", [PTAP, NTAP], port_names=("A", "VDDA", "VSSA"))
-    pins = PrimitiveTile("tile", ["left", "pmos"]).pins()
+    pins = tile(children, ["left", "pmos"]).pins()
     assert [ring["net"] for ring in pins["rings"]] == ["VSSA", "VSSA", "pmos_VDDA"]
     assert [dummy["net"] for dummy in pins["dummies"]] == ["VSSA", "VSSA", "pmos_VDDA"]
     assert pins["dummies"][2]["center_um"] == [5.0 + 10.0 + GAP / 1000, 5.0]
+
+
+def test_make_builds_the_named_cells(children):
+    children["left"] = Child("left", [PTAP])
+    children["right"] = Child("right", [PTAP])
+    built = make("tile", "tile", {"cells": ["left", "right"]})
+    assert built.cells == (children["left"], children["right"])
+
+
+def test_make_refuses_an_unknown_cell():
+    with pytest.raises(KeyError, match="no cell 'nocell'"):
+        make("tile", "tile", {"cells": ["npn_m1n8", "nocell"]})
+
+
+@pytest.mark.parametrize("parameters", [{"cells": "npn_m1n8"}, {"cells": [["npn_m1n8"]]}, {"cells": None}])
+def test_make_refuses_garbled_cell_names(parameters):
+    with pytest.raises(ValueError, match="list of cell names"):
+        make("tile", "tile", parameters)
+
+
+def test_make_refuses_a_tile_without_cells():
+    with pytest.raises(ValueError, match="cells"):
+        make("tile", "tile", {})

@@ -1,7 +1,7 @@
 import pytest
 
 from pegref.cells import MATRIX
-from pegref.views import cell_sources, module_files
+from pegref.views import ROOT, cell_sources, module_files
 
 
 def test_a_cell_depends_on_its_own_primitive_only():
@@ -27,10 +27,11 @@ def test_tile_depends_on_every_primitive_it_holds():
             assert set(cell_sources(name)) <= set(sources), name
 
 
-def test_imports_inside_functions_count():
-    # the tile imports the matrix inside a method
-    files = {path.name for path in module_files("pegref.tile")}
-    assert {"tile.py", "cells.py", "npn_array.py"} <= files
+def test_tile_imports_no_cells():
+    files = {str(path.relative_to(ROOT)) for path in module_files("pegref.tile")}
+    assert "pegref/tile.py" in files
+    assert "pegref/cells.py" not in files
+    assert not [name for name in files if name.startswith("pegref/primitives/")]
 
 
 def test_unknown_cell_is_refused():
