@@ -51,11 +51,14 @@ def test_tap_step_is_vt_ln_24_times_the_tap_over_r1():
     assert step_mv * 15 >= 30 and step_mv <= 2.5
 
 
-def test_rl_sets_the_input_common_mode():
+def test_twice_rl_is_the_ladder_above_q3():
     cells, _ = sizing.size(facts())
-    branch = THERMAL * math.log(24) / (groups(cells)["R1"] * UNIT_OHM)
-    lift = 2 * branch * groups(cells)["RL"] * UNIT_OHM
-    assert lift == pytest.approx(sizing.LIFT_V, abs=2 * branch * 2 * UNIT_OHM)
+    array = ladder(cells)
+    above_q3 = array.tap_ohms()[15]
+    assert groups(cells)["RL"] == 24
+    assert groups(cells)["RL"] % 2 == 0
+    # within one unit of the even grid
+    assert abs(2 * array.group_ohms()["RL"] - above_q3) <= 2 * UNIT_OHM
 
 
 def test_middle_tap_sits_at_the_zero_slope_ratio():

@@ -4,18 +4,20 @@ import re
 import pytest
 from benchrun import MODELS, planted, run_deck
 
+from pegref.blocks.bandgap.sizing import RATIOS
 from pegref.cells import cell
 from pegref.primitives.rppd_array import segment_ohm
 
 BENCH = os.path.join(os.path.dirname(__file__), "..", "benches", "primitives", "rppd.sp")
+CORNER = [f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"]
+HEADER = CORNER + [f'.include "{RATIOS}"']
 
 
 def run_bench(folder, netlists=None):
     """The bench on the schematic netlists at 27 C and res_typ, each figure's single value."""
     if netlists is None:
         netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
-    header = [f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"]
-    result, figures = run_deck(folder, BENCH, header, netlists)
+    result, figures = run_deck(folder, BENCH, HEADER, netlists)
     assert all(len(values) == 1 for values in figures.values())
     return result, {name: values[0] for name, values in figures.items()}
 
@@ -35,17 +37,21 @@ def resized(netlist, instance, **sizes):
 def test_deck_follows_the_drawn_cells():
     deck = open(BENCH).read()
     bandgap = cell("rppd_bandgap")
-    for width in (bandgap.width_um, bandgap.trim_width_um):
-        assert f"rsh * {bandgap.length_um} / ({width} + 0.012) + 2 * 35 / {width}" in deck
-    counts = bandgap.groups
-    assert f"({counts['R2']} * unit + tap * trim) / ({counts['R1']} * unit)" in deck
+    assert bandgap.ladder == "R2"
+    assert "v(t0) / v(r1a) / bandgap_r2_over_r1 - 1" in deck
+    assert "let drawn = bandgap_r2_over_r1 + tap * bandgap_tap_over_r1" in deck
     assert f"while tap < {bandgap.taps}" in deck
     for group, port in (("RL", "rla"), ("RB", "rba"), ("RZ", "rza")):
-        assert f"v({port}) / v(r1a) / {counts[group] / counts['R1']} - 1" in deck
+        assert f"v({port}) / v(r1a) / bandgap_{group.lower()}_over_r1 - 1" in deck
     narrow = cell("rppd_narrow")
-    assert narrow.trim_width_um == narrow.width_um and narrow.taps == 2
-    assert narrow.groups == {"RA": 2, "RB": 2} and narrow.ladder == "RB"
-    assert "v(n1) / v(raa) / 1.5 - 1" in deck
+    assert narrow.taps == 2 and set(narrow.groups) == {"RA", "RB"} and narrow.ladder == "RB"
+    assert "v(n0) / v(raa) / narrow_rb_over_ra - 1" in deck
+    assert "v(n1) / v(raa) / (narrow_rb_over_ra + narrow_tap_over_ra) - 1" in deck
+
+    # every ratio comes from the include, and the deck keeps no drawn value of its own
+    defined = set(re.findall(r"^\.csparam (\w+) = ", RATIOS.read_text(), flags=re.M))
+    assert set(re.findall(r"\b(?:bandgap|narrow)_\w+_over_r[1a]\b", deck)) <= defined
+    assert re.findall(r"^\.(?:cs)?param (\w+)", deck, flags=re.M) == ["ibias"]
     assert re.search(r"^xbg r1a 0 0 rla 0 rba 0 rza 0$", deck, flags=re.M)
     assert bandgap.ports()[:9] == ["R1A", "R1B", "R2A", "RLA", "RLB", "RBA", "RBB", "RZA", "RZB"]
 
@@ -127,8 +133,21 @@ def test_garbled_cell_gives_no_figures(tmp_path):
 def test_missing_tap_voids_the_run(tmp_path):
     line = "+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 0 rppd_bandgap"
     copy = planted(tmp_path, BENCH, replace=[(line, line.replace("+ t0 ", "+ tzero "))])
-    header = [f".lib {MODELS}/cornerRES.lib res_typ", ".temp 27", ".param vdd=3.3"]
     netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
-    result, figures = run_deck(tmp_path, copy, header, netlists)
+    result, figures = run_deck(tmp_path, copy, HEADER, netlists)
     assert "ratio_error_pct" not in figures
     assert "worst_tap" not in figures
+
+
+def test_header_without_the_ratios_gives_no_figures(tmp_path):
+    netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
+    result, figures = run_deck(tmp_path, BENCH, CORNER, netlists)
+    assert not {"ratio_error_pct", "rl_error_pct", "narrow_ratio_error_pct"} & set(figures)
+
+
+def test_garbled_ratios_give_no_figures(tmp_path):
+    garbled = tmp_path / "garbled.inc"
+    garbled.write_text(RATIOS.read_text().replace(".param bandgap_tap_over_r1 = ", ".param bandgap_tap_over_r1 = x"))
+    netlists = [cell("rppd_bandgap").netlist(), cell("rppd_narrow").netlist()]
+    result, figures = run_deck(tmp_path, BENCH, CORNER + [f'.include "{garbled}"'], netlists)
+    assert "ratio_error_pct" not in figures

@@ -15,21 +15,13 @@ cload vref 0 5p
 viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
-* DRAWN RATIOS OF RPPD_BANDGAP
-* From the kit model's terms at res_typ (as benches/primitives/rppd.sp); tests/test_bandgap_benches.py
-* holds them to pegref.cells.
-.param unit = {260 * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
-.param trim = {260 * 10.5 / (3.88 + 0.012) + 2 * 35 / 3.88}
-.csparam rl_over_r1 = {18 / 10}
-.csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
-
 .control
 op
 
 * branch currents times R1, from the drops
 let i2r1 = v(xdut.y) - v(xdut.c2)
-let i1r1 = v(xdut.l) / rl_over_r1 - i2r1
-let i3r1 = (v(xdut.t15) - v(xdut.c3)) / r2_over_r1
+let i1r1 = v(xdut.l) / bandgap_rl_over_r1 - i2r1
+let i3r1 = (v(xdut.t15) - v(xdut.c3)) / bandgap_ladder_over_r1
 let i1r1_mv = 1000 * i1r1
 let i2r1_mv = 1000 * i2r1
 let i3r1_mv = 1000 * i3r1

@@ -1,15 +1,8 @@
 rppd interdigitated arrays: tap ratios against their drawn ratios
 
-* Drawn values from the kit model's own terms at res_typ and 27 C: 260 ohm per square,
-* the width plus 12 nm, and 35 ohm um of head resistance at each end.
-* They must follow pegref.cells, which tests/test_rppd_bench.py checks.
-.param rsh = 260
-.param unit = {rsh * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
-.param trim = {rsh * 10.5 / (3.88 + 0.012) + 2 * 35 / 3.88}
+* The drawn ratios (bandgap_* and narrow_*) come from the sizing's include, which the header carries.
 .param ibias = 3u
 vdda vdda 0 {vdd}
-.csparam unit = {unit}
-.csparam trim = {trim}
 
 * BANDGAP ARRAY
 * Every group carries the same current, fed from VDDA, from its A end to ground, and the ladder from T15 to R2A.
@@ -29,13 +22,13 @@ inarrow vdda n1 {ibias}
 .control
 op
 
-* ladder taps and R2 over R1: the whole ladder is R2, so tap 15 is R2 over R1
+* ladder taps over R1: R2 below tap 0 and one trim segment a tap, so tap 15 is the whole ladder
 * The worst starts from tap 0's own error, so a missing node leaves it undefined and voids the run.
-let ratio_error_pct = 100 * abs(v(t0) / v(r1a) / (44 / 10) - 1)
+let ratio_error_pct = 100 * abs(v(t0) / v(r1a) / bandgap_r2_over_r1 - 1)
 let worst_tap = 0 * ratio_error_pct
 let tap = 1
 while tap < 16
-  let drawn = (44 * unit + tap * trim) / (10 * unit)
+  let drawn = bandgap_r2_over_r1 + tap * bandgap_tap_over_r1
   let tap_error = 100 * abs(v(t$&tap) / v(r1a) / drawn - 1)
   if tap_error > ratio_error_pct
     let ratio_error_pct = tap_error
@@ -49,16 +42,16 @@ print worst_tap
 print r2_over_r1
 
 * the other groups against R1, for the note
-let rl_error_pct = 100 * abs(v(rla) / v(r1a) / 1.8 - 1)
-let rb_error_pct = 100 * abs(v(rba) / v(r1a) / 3.0 - 1)
-let rz_error_pct = 100 * abs(v(rza) / v(r1a) / 4.0 - 1)
+let rl_error_pct = 100 * abs(v(rla) / v(r1a) / bandgap_rl_over_r1 - 1)
+let rb_error_pct = 100 * abs(v(rba) / v(r1a) / bandgap_rb_over_r1 - 1)
+let rz_error_pct = 100 * abs(v(rza) / v(r1a) / bandgap_rz_over_r1 - 1)
 print rl_error_pct
 print rb_error_pct
 print rz_error_pct
 
-* narrow array: both taps against group RA, the trim segment being one unit
-let narrow_ratio_error_pct = 100 * abs(v(n0) / v(raa) - 1)
-let tap_error = 100 * abs(v(n1) / v(raa) / 1.5 - 1)
+* narrow array: both taps against group RA
+let narrow_ratio_error_pct = 100 * abs(v(n0) / v(raa) / narrow_rb_over_ra - 1)
+let tap_error = 100 * abs(v(n1) / v(raa) / (narrow_rb_over_ra + narrow_tap_over_ra) - 1)
 if tap_error > narrow_ratio_error_pct
   let narrow_ratio_error_pct = tap_error
 end

@@ -6,7 +6,7 @@ CELLS = {
         'trim_width_um': 3.88,
         'taps': 16,
         'ladder': 'R2',
-        'groups': {'R1': 10, 'R2': 44, 'RL': 18, 'RB': 30, 'RZ': 40},
+        'groups': {'R1': 10, 'R2': 44, 'RL': 24, 'RB': 30, 'RZ': 40},
     }),
     'mirror_bg_pmos': ('mos_mirror', {
         'device': 'pmos',

@@ -20,13 +20,13 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 PARAMETERS = pathlib.Path(__file__).with_name("parameters.py")
+RATIOS = pathlib.Path(__file__).with_name("drawn_ratios.inc")
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
 # PLAN
 RATIO = 24  # N
 UNITS = 4  # M, also Q3
 BRANCH_UA = 3.0  # at 27 C
-LIFT_V = 0.3  # 2 I RL
 TAP_FRACTION = 0.026  # of R1
 TAPS = 16
 MIDDLE_CODE = 8
@@ -202,10 +202,6 @@ def size(facts, amplifier=None):
     table.append(("R1", f"{r1 / 1e3:.2f} kohm ({r1_units} units)",
                   f"VT ln {RATIO} / I: {thermal * math.log(RATIO) * 1e3:.2f} mV kT/q, {dvbe * 1e3:.2f} mV simulated"))
     table.append(("branch current", f"{branch * 1e6:.3f} uA at 27 C", "delta VBE over R1"))
-    rl_units = even(LIFT_V / (2 * branch) / unit_ohm)
-    table.append(("RL", f"{rl_units * unit_ohm / 1e3:.1f} kohm ({rl_units} units)",
-                  f"{2 * branch * rl_units * unit_ohm:.3f} V lift at 27 C, tail headroom when cold"))
-
     # TRIM
     trim_ratio_target = TAP_FRACTION * r1_units
     length = round(RPPD_LENGTH_UM * 1000)
@@ -225,6 +221,13 @@ def size(facts, amplifier=None):
     middle = (r2_units + MIDDLE_CODE * trim_ratio) / r1_units
     table.append(("R2", f"{r2_units * unit_ohm / 1e3:.1f} kohm ({r2_units} units), tap 8 at {middle:.3f} R1",
                   f"zero slope at {ratio:.3f} R1 from the simulated slopes"))
+
+    # LIFT
+    # Q1 and Q3 carry one current, so with 2 RL equal to the ladder above Q3 node x sits level with t15 at every
+    # corner, and MP3 sees MP1's drain voltage, which the loop holds against VDDA (H13).
+    rl_units = even((r2_units + (TAPS - 1) * trim_ratio) / 2)
+    table.append(("RL", f"{rl_units * unit_ohm / 1e3:.1f} kohm ({rl_units} units)",
+                  f"2 RL level with R2 and 15 taps, {2 * branch * rl_units * unit_ohm:.3f} V lift at 27 C"))
 
     # BIAS AND AMPLIFIER
     drawn = MATRIX["rppd_bandgap"][1]["groups"]
@@ -421,6 +424,15 @@ def operating_point(point, cells, nodes, code=MIDDLE_CODE, overrides=None):
     gm = " + ".join(f"@n.xdut.xswitch_p.{device}.nsg13_hv_pmos[gm]" for device in stage)
     control += [f"let gm6_us = ({gm}) * 1e6"]
     names.append("gm6_us")
+
+    # START-UP CURRENTS
+    # The kick pull-up's top unit hangs from VDDA on ENB, and the core injector drives x while sense is low.
+    weak = [line.split() for line in cell("switch_weak_pmos").netlist().splitlines() if line.startswith("xsw")]
+    top = next(fields[0] for fields in weak if fields[2] == "ENB" and fields[3] == "VDDA")
+    injector = next(fields[0] for fields in weak if fields[1] == "X")
+    control += [f"let kick_ua = @n.xdut.xweak.{top}.nsg13_hv_pmos[ids] * 1e6",
+                f"let injector_ua = @n.xdut.xweak.{injector}.nsg13_hv_pmos[ids] * 1e6"]
+    names += ["kick_ua", "injector_ua"]
     control += [f"print {name}" for name in names]
     return ngspice(f"bandgap op at {point['name']}", lines, control, names)
 
@@ -464,6 +476,8 @@ def settling(point, nodes, state, overrides=None, stop_us=61):
         lines = bench_lines(point, "bandgap", overrides) + nodeset(
             {node: value for node, value in nodes.items() if node not in ("xdut.bus", "xdut.bn")}) + [
             f".ic v(xdut.bus)=0 v(xdut.bn)={point['vdd']}"]
+    # trtol=1 as in the startup bench: the default stopped the run from off at slow_cold 1.65 V (H14)
+    lines.append(".option trtol=1")
     control = [
         f"tran 0.2u {stop_us}u",
         "meas tran vref_start find v(vref) at=0.5u",
@@ -513,6 +527,39 @@ def write_parameters(cells, path=PARAMETERS):
                 lines.append(f"        {key!r}: {value!r},")
         lines.append("    }),")
     lines.append("}")
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
+
+
+# DRAWN RATIOS INCLUDE
+def drawn_ratios(cells):
+    """(name, value, words) of every rppd ratio that a bench needs, from the drawn arrays' model terms."""
+    from pegref.primitives.rppd_array import RppdArray
+
+    bandgap = RppdArray(name="rppd_bandgap", **cells["rppd_bandgap"][1])
+    narrow = RppdArray(name="rppd_narrow", **MATRIX["rppd_narrow"][1])
+    r1 = bandgap.group_ohms()["R1"]
+    ratios = [
+        ("bandgap_r2_over_r1", bandgap.group_ohms()["R2"] / r1, "R2 below tap 0"),
+        ("bandgap_tap_over_r1", bandgap.trim_ohm() / r1, "one trim segment"),
+        ("bandgap_ladder_over_r1", bandgap.tap_ohms()[TAPS - 1] / r1, "R2 and 15 trim segments, up to t15"),
+        ("bandgap_rl_over_r1", bandgap.group_ohms()["RL"] / r1, "lift resistor"),
+        ("bandgap_rb_over_r1", bandgap.group_ohms()["RB"] / r1, "beta-multiplier resistor"),
+        ("bandgap_rz_over_r1", bandgap.group_ohms()["RZ"] / r1, "nulling resistor"),
+    ]
+    ra = narrow.group_ohms()["RA"]
+    ratios += [
+        ("narrow_rb_over_ra", narrow.group_ohms()["RB"] / ra, "rppd_narrow: its ladder below tap 0"),
+        ("narrow_tap_over_ra", narrow.trim_ohm() / ra, "rppd_narrow: one trim segment"),
+    ]
+    return ratios
+
+
+def write_ratios(cells, path=RATIOS):
+    lines = ["* Written by python -m pegref.blocks.bandgap.sizing; rerun it instead of editing this file.",
+             "* Drawn resistance ratios of the rppd arrays, from the kit model's terms at res_typ and 27 C."]
+    for name, value, words in drawn_ratios(cells):
+        lines += [f"* {words}", f".param {name} = {value:.9g}", f".csparam {name} = {{{name}}}"]
     pathlib.Path(path).write_text("\n".join(lines) + "\n")
     return path
 
@@ -642,15 +689,17 @@ def print_table(table):
 
 def print_results(results):
     print(f"{'point':<16} {'VREF V':>9} {'IDDA uA':>8} {'PM deg':>7} {'PM C/10':>8} {'op off':>8} {'op on':>8} "
-          f"{'off 50us':>9} {'on 50us':>8} {'tail V':>7} {'bias uA':>8} {'gm6 uS':>7}")
+          f"{'off 50us':>9} {'on 50us':>8} {'tail V':>7} {'bias uA':>8} {'gm6 uS':>7} {'kick uA':>8} {'inj uA':>8}")
     for key, figures in results["points"].items():
         print(f"{key[0] + ' ' + str(key[1]):<16} {figures['vref_v']:>9.5f} {figures['idda_ua']:>8.2f} "
               f"{figures['phase_margin_deg']:>7.1f} {figures['shrunk_margin_deg']:>8.1f} "
               f"{figures['vref_from_off_mv']:>8.4f} {figures['vref_from_on_mv']:>8.4f} "
               f"{figures['settle_off_mv']:>9.4f} {figures['settle_on_mv']:>8.4f} "
-              f"{figures['tail_v']:>7.3f} {figures['bias_ua']:>8.3f} {figures['gm6_us']:>7.2f}")
+              f"{figures['tail_v']:>7.3f} {figures['bias_ua']:>8.3f} {figures['gm6_us']:>7.2f} "
+              f"{figures['kick_ua']:>8.4f} {figures['injector_ua']:>8.5f}")
     print("op off/on: VREF where the transient from the forced state comes to rest, minus the op, mV")
     print("off/on 50us: VREF 50 us after EN rises (off) or after the forced state is released (on), minus the op, mV")
+    print("kick, inj: current of the kick pull-up from VDDA and of the core injector into x, at the op, uA")
     print(f"zero slope at code {results['zero_slope_code']:.2f} at typical")
 
 
@@ -671,7 +720,8 @@ def main(argv=None):
         return 1
     print_table(table)
     write_parameters(cells)
-    print(f"wrote {PARAMETERS.relative_to(ROOT)}")
+    write_ratios(cells)
+    print(f"wrote {PARAMETERS.relative_to(ROOT)} and {RATIOS.relative_to(ROOT)}")
     if args.no_check:
         return 0
     try:

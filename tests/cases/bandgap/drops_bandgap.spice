@@ -7,7 +7,7 @@
 .param ladder = 4.79
 vy y VSSA 0.95
 vc2 c2 VSSA {0.95 - 84m}
-vl l VSSA {1.8 * (i1r1 + 84m)}
+vl l VSSA {bandgap_rl_over_r1 * (i1r1 + 84m)}
 vc3 c3 VSSA 0.65
 vt15 t15 VSSA {0.65 + ladder * i3r1}
 eripple ripple VSSA VDDA VSSA 1m
