@@ -8,6 +8,7 @@ import pytest
 from benchrun import MODELS, planted, run_deck, run_seeded
 
 from pegref.blocks.bandgap.netlist import CORE_PORTS, PORTS, block
+from pegref.blocks.bandgap.sizing import RATIOS
 from pegref.cells import cell
 
 ROOT = os.path.join(os.path.dirname(__file__), "..")
@@ -33,7 +34,7 @@ def deck(name):
 
 def header(vdd):
     lines = [f".lib {MODELS}/corner{file}.lib {section}" for file, section in SECTIONS.items()]
-    return lines + [".option seed=1 reltol=1e-5", ".temp 27", f".param vdd={vdd}"]
+    return lines + [".option seed=1 reltol=1e-5", ".temp 27", f".param vdd={vdd}", f'.include "{RATIOS}"']
 
 
 def block_netlist(name):
@@ -58,16 +59,6 @@ def run_seeded_bench(folder, name, netlists=None, vdd=3.3, post=None, timeout=90
 def only(figures, name):
     assert len(figures.get(name, [])) == 1, f"{name} printed {len(figures.get(name, []))} times: {figures}"
     return figures[name][0]
-
-
-def deck_parameters(text, names):
-    """The named .param and .csparam values of a deck, evaluated in order; the others are not read."""
-    values = {}
-    for name, expression in re.findall(r"^\.(?:cs)?param (\w+) = \{(.*)\}$", text, flags=re.M):
-        if name in names:
-            values[name] = eval(expression, {"__builtins__": {}}, dict(values))
-    assert set(values) == set(names), f"{set(names) - set(values)} not found"
-    return values
 
 
 def known_loop(frequency):
@@ -117,13 +108,17 @@ def test_deck_wires_the_contract_ports_at_code_8(name):
 
 @pytest.mark.parametrize("name", ["dcop", "vdda"])
 def test_branch_ratios_follow_the_drawn_array(name):
-    array = cell("rppd_bandgap")
-    groups, taps = array.group_ohms(), array.tap_ohms()
-    values = deck_parameters(open(deck(name)).read(), ["unit", "trim", "rl_over_r1", "r2_over_r1"])
-    assert values["unit"] == pytest.approx(array.unit_ohm(), rel=1e-12)
-    assert values["trim"] == pytest.approx(array.trim_ohm(), rel=1e-12)
-    assert values["rl_over_r1"] == pytest.approx(groups["RL"] / groups["R1"], rel=1e-12)
-    assert values["r2_over_r1"] == pytest.approx(taps[-1] / groups["R1"], rel=1e-12)
+    text = open(deck(name)).read()
+
+    # the sizing's include gives the ratios, so the deck defines none of its own
+    assert re.search(r"^let i1r1 = v\(xdut\.l\) / bandgap_rl_over_r1 - i2r1$", text, flags=re.M)
+    assert re.search(r"^let i3r1 = \(v\(xdut\.t15\) - v\(xdut\.c3\)\) / bandgap_ladder_over_r1$", text, flags=re.M)
+    assert not re.search(r"^\.(cs)?param (unit|trim|\w*_over_r1)\b", text, flags=re.M)
+
+    # the include sits last in the header, as in signoff's own
+    assert header(3.3)[-1] == f'.include "{RATIOS}"'
+    defined = re.findall(r"^\.csparam (\w+) = ", RATIOS.read_text(), flags=re.M)
+    assert {"bandgap_rl_over_r1", "bandgap_ladder_over_r1"} <= set(defined)
 
 
 def test_psr_source_carries_the_corner_supply():
@@ -343,7 +338,7 @@ def test_core_injector_alone_cut_reads_bad(tmp_path):
 # LINE SWEEP
 def read_table(folder, first=3.3, last=1.65):
     rows = [row.split() for row in (folder / "vdda.dat").read_text().split("\n") if row.strip()]
-    assert len(rows) == 166 and {len(row) for row in rows} == {8}
+    assert len(rows) == 166 and {len(row) for row in rows} == {10}
     assert float(rows[0][0]) == pytest.approx(first) and float(rows[-1][0]) == pytest.approx(last)
     return rows
 
@@ -359,8 +354,8 @@ def test_vdda_table_feeds_the_post_command(tmp_path):
     assert figures == {}
     rows = read_table(tmp_path)
 
-    # columns: VDDA, VREF, I1 R1, I3 R1, each after the sweep
-    assert [float(word) for word in rows[0][1::2]] == pytest.approx([3.3, 1.04, 0.084, 0.084], rel=1e-6)
+    # columns: VDDA, VREF, I1 R1, I3 R1, IPTAT, each after the sweep
+    assert [float(word) for word in rows[0][1::2]] == pytest.approx([3.3, 1.04, 0.084, 0.084, 3e-6], rel=1e-6)
     done = post(tmp_path)
     assert done.returncode == 0, done.stderr
     assert float(re.search(r"^vref_change_mv = (\S+)$", done.stdout, flags=re.M)[1]) == pytest.approx(1.65, rel=1e-3)

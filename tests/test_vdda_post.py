@@ -13,17 +13,19 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "analysis"
 FIXTURE = CASES / "wrdata_vdda.dat"
 DROP = 0.0823
+CURRENT = 10e-6
 
 
 # TABLES
-def table(x, vref, i1r1=None, i3r1=None, scale=None):
+def table(x, vref, i1r1=None, i3r1=None, iptat=None, scale=None, vectors=5):
     """Rows as ngspice 45 wrdata writes them at numdgt=10: each vector after its own copy of the scale."""
     i1r1 = numpy.full(len(x), DROP) if i1r1 is None else i1r1
     i3r1 = numpy.full(len(x), DROP) if i3r1 is None else i3r1
+    iptat = numpy.full(len(x), CURRENT) if iptat is None else iptat
     scale = x if scale is None else scale
     rows = []
-    for values in zip(scale, x, vref, i1r1, i3r1):
-        fields = [values[0], values[1], values[0], values[2], values[0], values[3], values[0], values[4]]
+    for point, *values in zip(scale, x, vref, i1r1, i3r1, iptat):
+        fields = [number for value in values[:vectors] for number in (point, value)]
         rows.append("".join(f"{value: .10e} " for value in fields))
     return "\n".join(rows) + "\n"
 
@@ -52,13 +54,14 @@ def figures(out):
 
 
 # PASSING TABLES
-def test_smooth_sweep_prints_both_figures(tmp_path, capsys):
+def test_smooth_sweep_prints_every_figure(tmp_path, capsys):
     x = grid()
     code, out, err = post(tmp_path, capsys, table(x, smooth(x)))
     assert code == 0, err
     found = figures(out)
-    assert list(found) == ["vref_change_mv", "largest_step_mv"]
-    assert len(out.splitlines()) == 2
+    assert list(found) == ["vref_change_mv", "largest_step_mv", "iptat_change_pct"]
+    assert len(out.splitlines()) == 3
+    assert found["iptat_change_pct"] == 0
     expected = smooth(x)
     assert found["vref_change_mv"] == pytest.approx((expected.max() - expected.min()) * 1e3, abs=1e-4)
     assert found["largest_step_mv"] == pytest.approx(numpy.abs(numpy.diff(expected)).max() * 1e3, abs=1e-4)
@@ -87,6 +90,38 @@ def test_descending_sweep(tmp_path, capsys):
 def test_trailing_blank_line(tmp_path, capsys):
     x = grid()
     assert post(tmp_path, capsys, table(x, smooth(x)) + "\n")[0] == 0
+
+
+# IPTAT CHANGE
+def iptat_change(tmp_path, capsys, iptat):
+    x = grid()
+    code, out, err = post(tmp_path, capsys, table(x, smooth(x), iptat=iptat))
+    assert code == 0, err
+    return figures(out)["iptat_change_pct"]
+
+
+@pytest.mark.parametrize("highest, expected", [(10.04999e-6, 0.4999), (10.05001e-6, 0.5001)])
+def test_iptat_change_either_side_of_the_row(tmp_path, capsys, highest, expected):
+    # the figure is printed either way; the iptat_line_change row judges it
+    iptat = numpy.linspace(10e-6, highest, len(grid()))
+    assert iptat_change(tmp_path, capsys, iptat) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("falling", [False, True])
+def test_iptat_change_over_the_smallest_in_both_orders(tmp_path, capsys, falling):
+    # 10.00 to 10.04 uA reads 0.4000 % over the smallest, 0.3984 % over the largest
+    iptat = numpy.linspace(10e-6, 10.04e-6, len(grid()))
+    if falling:
+        iptat = iptat[::-1]
+    assert iptat_change(tmp_path, capsys, iptat) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("low, high", [(40, 120), (120, 40)])
+def test_iptat_extremes_inside_the_sweep(tmp_path, capsys, low, high):
+    iptat = numpy.full(len(grid()), 10e-6)
+    iptat[low] = 9.99e-6
+    iptat[high] = 10.02e-6
+    assert iptat_change(tmp_path, capsys, iptat) == pytest.approx(0.03 / 9.99 * 100, abs=5e-5)
 
 
 # FAILING CURVES
@@ -154,12 +189,13 @@ def test_garbled_number(tmp_path, capsys):
     unusable(tmp_path, capsys, text, "is not a number")
 
 
+@pytest.mark.parametrize("column", [3, 9])
 @pytest.mark.parametrize("word", ["nan", "inf", "-nan", "1.2V", "1_000"])
-def test_value_that_is_no_number(tmp_path, capsys, word):
+def test_value_that_is_no_number(tmp_path, capsys, word, column):
     x = grid()
     lines = table(x, smooth(x)).splitlines()
     fields = lines[5].split()
-    fields[3] = word
+    fields[column] = word
     lines[5] = " ".join(fields)
     unusable(tmp_path, capsys, "\n".join(lines) + "\n", "is not a number")
 
@@ -172,7 +208,8 @@ def test_header_line_refused(tmp_path, capsys):
     # set wr_vecnames puts the names above the table
     x = grid()
     header = "".join(f" {name:<15}" for name in
-                     ["v-sweep", "v(vdda)", "v-sweep", "vref", "v-sweep", "i1r1", "v-sweep", "i3r1"]) + "\n"
+                     ["v-sweep", "v(vdda)", "v-sweep", "vref", "v-sweep", "i1r1", "v-sweep", "i3r1", "v-sweep",
+                      "i(viptat)"]) + "\n"
     unusable(tmp_path, capsys, header + table(x, smooth(x)), "is not a number")
 
 
@@ -180,11 +217,17 @@ def test_single_scale_refused(tmp_path, capsys):
     # set wr_singlescale writes the scale once
     x = grid()
     rows = [" ".join(f"{value:.10e}" for value in values) for values in
-            zip(x, x, smooth(x), numpy.full(len(x), DROP), numpy.full(len(x), DROP))]
-    unusable(tmp_path, capsys, "\n".join(rows) + "\n", "has 5 columns")
+            zip(x, x, smooth(x), numpy.full(len(x), DROP), numpy.full(len(x), DROP), numpy.full(len(x), CURRENT))]
+    unusable(tmp_path, capsys, "\n".join(rows) + "\n", "has 6 columns")
 
 
-@pytest.mark.parametrize("keep", [6, 10])
+def test_four_vectors_refused(tmp_path, capsys):
+    # the bench's table before IPTAT was added
+    x = grid()
+    unusable(tmp_path, capsys, table(x, smooth(x), vectors=4), "has 8 columns")
+
+
+@pytest.mark.parametrize("keep", [6, 12])
 def test_other_column_count_refused(tmp_path, capsys, keep):
     x = grid()
     rows = []
@@ -197,8 +240,8 @@ def test_other_column_count_refused(tmp_path, capsys, keep):
 def test_short_row_refused(tmp_path, capsys):
     x = grid()
     lines = table(x, smooth(x)).splitlines()
-    lines[-1] = " ".join(lines[-1].split()[:7])
-    unusable(tmp_path, capsys, "\n".join(lines) + "\n", "has 7 columns")
+    lines[-1] = " ".join(lines[-1].split()[:9])
+    unusable(tmp_path, capsys, "\n".join(lines) + "\n", "has 9 columns")
 
 
 def test_scale_columns_disagree(tmp_path, capsys):
@@ -214,6 +257,30 @@ def test_blank_line_inside_refused(tmp_path, capsys):
     x = grid()
     lines = table(x, smooth(x)).splitlines()
     unusable(tmp_path, capsys, "\n".join(lines[:50] + [""] + lines[50:]) + "\n", "blank inside")
+
+
+@pytest.mark.parametrize("index", [0, 82, -1])
+@pytest.mark.parametrize("value", [0.0, -1e-12, -10e-6])
+def test_iptat_not_positive(tmp_path, capsys, index, value):
+    x = grid()
+    iptat = numpy.full(len(x), CURRENT)
+    iptat[index] = value
+    unusable(tmp_path, capsys, table(x, smooth(x), iptat=iptat), "not a positive current")
+
+
+def test_iptat_of_the_wrong_sign(tmp_path, capsys):
+    x = grid()
+    unusable(tmp_path, capsys, table(x, smooth(x), iptat=numpy.full(len(x), -CURRENT)), "not a positive current")
+
+
+def test_iptat_overflowing(tmp_path, capsys):
+    x = grid()
+    text = table(x, smooth(x))
+    lines = text.splitlines()
+    fields = lines[7].split()
+    fields[9] = "1e999"
+    lines[7] = " ".join(fields)
+    unusable(tmp_path, capsys, "\n".join(lines) + "\n", "not a positive current")
 
 
 @pytest.mark.parametrize("points", [1, 2])
@@ -252,10 +319,20 @@ def test_command_on_the_ngspice_table():
     assert done.returncode == 0, done.stderr
     columns = numpy.loadtxt(FIXTURE)
     vref = columns[:, 3]
+    iptat = columns[:, 9]
     assert figures(done.stdout) == {
         "vref_change_mv": pytest.approx((vref.max() - vref.min()) * 1e3, abs=1e-4),
         "largest_step_mv": pytest.approx(numpy.abs(numpy.diff(vref)).max() * 1e3, abs=1e-4),
+        "iptat_change_pct": pytest.approx((iptat.max() - iptat.min()) / iptat.min() * 100, abs=1e-4),
     }
+
+
+def test_iptat_change_by_hand():
+    # IPTAT rises from 1.0011139657e-05 A in the first row to 1.0027639231e-05 A in the last
+    done = command(str(FIXTURE.relative_to(ROOT)))
+    assert done.returncode == 0, done.stderr
+    expected = (1.0027639231 - 1.0011139657) / 1.0011139657 * 100
+    assert figures(done.stdout)["iptat_change_pct"] == pytest.approx(expected, abs=5e-5)
 
 
 def test_command_on_a_missing_file(tmp_path):
@@ -279,4 +356,4 @@ def test_fixture_is_what_ngspice_writes(tmp_path):
     written = (tmp_path / "wrdata_vdda.dat").read_text()
     assert written == FIXTURE.read_text()
     assert len(written.splitlines()) == 34
-    assert all(len(line.split()) == 8 for line in written.splitlines())
+    assert all(len(line.split()) == 10 for line in written.splitlines())

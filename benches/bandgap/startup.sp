@@ -23,6 +23,11 @@ xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 .param off = 1
 .ic v(xdut.bus)={off * vdd} v(xdut.bn)={(1 - off) * vdd} v(xdut.o1)={off * vdd}
 
+* TRANSIENT STEP CONTROL
+* trtol=1: the default trtol stopped the run from off at slow_cold 1.65 V with "Timestep too small" in an HBT's
+* self-heating (H14), and a tighter step keeps trapezoidal integration, which unlike gear does not damp ringing.
+.option trtol=1
+
 .control
 op
 let vref_op = v(vref)

@@ -14,14 +14,6 @@ cload vref 0 5p
 viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
-* DRAWN RATIOS OF RPPD_BANDGAP
-* From the kit model's terms at res_typ (as benches/primitives/rppd.sp); tests/test_bandgap_benches.py
-* holds them to pegref.cells.
-.param unit = {260 * 10.5 / (1.0 + 0.012) + 2 * 35 / 1.0}
-.param trim = {260 * 10.5 / (3.88 + 0.012) + 2 * 35 / 3.88}
-.csparam rl_over_r1 = {18 / 10}
-.csparam r2_over_r1 = {(44 * unit + 15 * trim) / (10 * unit)}
-
 * SWEEP FROM THE CORNER'S SUPPLY
 * The first point is solved from the seed, which settles at the corner's own supply, and every other point from
 * its neighbour, so the sweep runs from {vdd} to the other end of 1.65 to 3.3 V.
@@ -34,11 +26,12 @@ dc vdda $&sweep_start $&sweep_stop $&sweep_step
 
 * branch currents times R1, from the drops
 let i2r1 = v(xdut.y) - v(xdut.c2)
-let i1r1 = v(xdut.l) / rl_over_r1 - i2r1
-let i3r1 = (v(xdut.t15) - v(xdut.c3)) / r2_over_r1
+let i1r1 = v(xdut.l) / bandgap_rl_over_r1 - i2r1
+let i3r1 = (v(xdut.t15) - v(xdut.c3)) / bandgap_ladder_over_r1
 
 * The post script reads this table (each vector after its own copy of the sweep), checks every point's
-* branch currents and the steps, and prints vref_change_mv.
-wrdata vdda.dat v(vdda) v(vref) i1r1 i3r1
+* branch currents and the steps, and prints vref_change_mv and iptat_change_pct. IPTAT flows from the block
+* into viptat's positive node, so i(viptat) is positive.
+wrdata vdda.dat v(vdda) v(vref) i1r1 i3r1 i(viptat)
 .endc
 .end

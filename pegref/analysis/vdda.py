@@ -3,19 +3,21 @@ import pathlib
 import re
 import sys
 
+import numpy
+
 from pegref.analysis.sweep import BRANCH_TOLERANCE, SweepError, check, report
 
 VDDA_LOW_V = 1.65
 VDDA_HIGH_V = 3.3
-VECTORS = ("vdda", "vref", "i1r1", "i3r1")
+VECTORS = ("vdda", "vref", "i1r1", "i3r1", "iptat")
 
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 
 
 def read(path):
-    """The four vectors of the bench's wrdata table, in the bench's order.
+    """The five vectors of the bench's wrdata table, in the bench's order.
 
-    ngspice 45 writes each vector after its own copy of the scale, so a row holds eight numbers and the scale
+    ngspice 45 writes each vector after its own copy of the scale, so a row holds ten numbers and the scale
     columns must agree. A file with a header line (wr_vecnames) or one scale column (wr_singlescale) is refused.
     """
     path = pathlib.Path(path)
@@ -53,7 +55,7 @@ def read(path):
 
 def judge(path):
     """Figure lines for standard output and detail lines for the log; SweepError when the file is unusable."""
-    x, vref, i1r1, i3r1 = read(path)
+    x, vref, i1r1, i3r1, iptat = read(path)
     result = check(x, vref, i1r1, i3r1)
 
     low, high = min(x), max(x)
@@ -63,6 +65,16 @@ def judge(path):
         raise SweepError(f"the sweep runs from {low:.6g} to {high:.6g} V in steps of {step:.6g} V, "
                          f"not from {VDDA_LOW_V} to {VDDA_HIGH_V} V within one step")
 
+    # IPTAT change
+    iptat = numpy.asarray(iptat)
+    usable = numpy.isfinite(iptat) & (iptat > 0)
+    if not numpy.all(usable):
+        where = int(numpy.argmin(usable))
+        raise SweepError(f"IPTAT is {iptat[where]:.6g} A at point {where} (VDDA {x[where]:.6g} V), not a positive "
+                         f"current (bias tree off, or i(viptat) of the wrong sign)")
+    smallest, largest = int(numpy.argmin(iptat)), int(numpy.argmax(iptat))
+    iptat_change_pct = float(iptat[largest] - iptat[smallest]) / float(iptat[smallest]) * 100
+
     detail = [
         f"{result.points} points from {low:.6g} to {high:.6g} V",
         f"branch currents at most {result.worst_mismatch * 100:.4f} % apart (point {result.worst_mismatch_at}, "
@@ -70,14 +82,17 @@ def judge(path):
         f"largest step {result.largest_step_mv:.4f} mV between points {result.largest_step_at} "
         f"and {result.largest_step_at + 1}",
         f"VREF from {min(vref):.6f} to {max(vref):.6f} V",
+        f"IPTAT from {iptat[smallest] * 1e6:.6f} uA at {x[smallest]:.6g} V to {iptat[largest] * 1e6:.6f} uA "
+        f"at {x[largest]:.6g} V",
     ]
-    figures = [("vref_change_mv", result.change_mv), ("largest_step_mv", result.largest_step_mv)]
+    figures = [("vref_change_mv", result.change_mv), ("largest_step_mv", result.largest_step_mv),
+               ("iptat_change_pct", iptat_change_pct)]
     return result, figures, detail
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Point checks, smoothness and line change of the vdda bench's wrdata table.")
+        description="Point checks, smoothness and line change of VREF and IPTAT in the vdda bench's wrdata table.")
     parser.add_argument("file", help=f"wrdata table of {', '.join(VECTORS)}")
     args = parser.parse_args(argv)
 
