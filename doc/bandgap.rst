@@ -1,7 +1,7 @@
 Bandgap reference
 =================
 
-The bandgap is an amplifier-driven delta-VBE cell. Three PMOS sources on the upper bus (MP1, MP2, MP3 of ``mirror_bg_pmos``) feed three branches. Branch 1 runs through node x into Q1 (4 npn13G2 instances, collector tied to base), branch 2 through node y, R1 and node c2 into Q2 (96 instances), and both emitters meet at node l over the lift resistor RL. The amplifier holds x equal to y, so I R1 = VT ln 24 and the branch current is PTAT. Branch 3 runs MP3 into the top of the ladder (t15), down the 16 trim taps and R2 to Q3 (4 instances) at c3. VREF is taken from the selected tap through the pass tree, whose n-wells sit on t15. A fourth source (MPI) delivers IPTAT.
+The bandgap is an amplifier-driven delta-VBE cell. Three PMOS sources on the upper bus (MP1, MP2, MP3 of ``mirror_bg_pmos``) feed three branches. Branch 1 runs through node x into Q1 (4 npn13G2 instances, collector tied to base), branch 2 through node y, R1 and node c2 into Q2 (96 instances), and both emitters meet at node l over the lift resistor RL. Twice RL equals the ladder above Q3 (R2 and 15 trim segments), so x sits level with t15 at every corner, and MP3 sees the drain voltage of MP1, which the loop holds against VDDA (finding H13). The amplifier holds x equal to y, so I R1 = VT ln 24 and the branch current is PTAT. Branch 3 runs MP3 into the top of the ladder (t15), down the 16 trim taps and R2 to Q3 (4 instances) at c3. VREF is taken from the selected tap through the pass tree, whose n-wells sit on t15. A fourth source (MPI) delivers IPTAT.
 
 Every device is a matrix cell of the primitives (``pegref.cells``), and ``pegref/blocks/bandgap/netlist.py`` writes the block from their subcircuits only, with no multiplier and no ideal element. ``make`` writes ``build/netlist/bandgap.spice`` and ``build/netlist/bandgap_core.spice``.
 
@@ -32,7 +32,7 @@ The tail and the sink come from a beta-multiplier of their own: ``mirror_bm_pmos
 Start-up
 --------
 
-The bias cell starts from the node kick. Nine weak PMOS units in series (0.3 by 10 um, gates on the inverted EN) pull kick up, and three BN-gated NMOS units pull it down once the bias runs. While kick is high an NMOS from PD to BN feeds the bias cell. The pull-up current is the only static cost, near 0.1 uA.
+The bias cell starts from the node kick. Nine weak PMOS units in series (0.3 by 10 um, gates on the inverted EN) pull kick up, and three BN-gated NMOS units pull it down once the bias runs. While kick is high an NMOS from PD to BN feeds the bias cell. The pull-up current is the only static cost of the start-up: the sizing run (``doc/bandgap_sizing.txt``) read 0.339 uA at typical 3.3 V, 0.394 uA at slow_cold 3.3 V, 0.273 uA at fast_hot 3.3 V, and 0.057 and 0.051 uA at slow_cold and fast_hot 1.65 V. It is part of every supply current figure below.
 
 The core starts from the node sense. A PMOS unit gated by the upper bus pulls sense up against one BN-gated NMOS unit, so sense is low while the core is off and the bias runs (finding H8). While sense is low a weak PMOS injects current into x, which turns the pair, o1 rises, the second stage lets go, the sink pulls the upper bus down and the sources start. Once the branches pass about a third of their current the sense PMOS wins and the injector turns off.
 
@@ -46,7 +46,7 @@ These devices are the switch cells of the matrix: ``switch_pmos`` (second stage,
 Sizing
 ------
 
-``python -m pegref.blocks.bandgap.sizing`` computes the sizing from device facts that it simulates on the kit models (cornerHBT.lib, cornerMOShv.lib, cornerRES.lib, one thread a run, each in its own temporary folder). It writes ``pegref/blocks/bandgap/parameters.py``, from which ``pegref.cells`` takes the bandgap's matrix points, and then runs the transistor-level checks. ``--no-check`` sizes and writes the parameters only.
+``python -m pegref.blocks.bandgap.sizing`` computes the sizing from device facts that it simulates on the kit models (cornerHBT.lib, cornerMOShv.lib, cornerRES.lib, one thread a run, each in its own temporary folder). It writes ``pegref/blocks/bandgap/parameters.py``, from which ``pegref.cells`` takes the bandgap's matrix points, and then runs the transistor-level checks. It also writes ``pegref/blocks/bandgap/drawn_ratios.inc``, the drawn rppd ratios that the benches need (RL, R2, RB and RZ over R1, one trim segment over R1, and those of ``rppd_narrow``), which both signoff configurations include in every simulation, so no deck types a ratio. ``--no-check`` sizes and writes these two files only.
 
 ==================  ====================================  ====================================================
 quantity            value                                 reason
@@ -55,7 +55,7 @@ N, M                24, 4                                 lower R2/R1 and offset
 delta VBE at 27 C   84.14 mV (kT/q ln 24 = 82.20 mV)      simulated, 1:24 at 0.75 uA a unit
 R1                  27.68 kohm (10 units of 1 x 10.5 um)  VT ln 24 / I at 3 uA
 branch current      3.04 uA at 27 C                       delta VBE over R1
-RL                  49.8 kohm (18 units)                  0.303 V lift at 27 C, tail headroom when cold
+RL                  66.4 kohm (24 units)                  2 RL level with R2 and 15 taps, 0.404 V lift at 27 C
 trim tap            3.88 um wide, 719 ohm, 0.026 R1       2.19 mV steps, 32.8 mV range
 R2                  121.8 kohm (44 units)                 zero slope at 4.571 R1 from the simulated slopes, tap 8 at 4.608 R1
 RB                  83.0 kohm (30 units)                  1.05 uA in BN at 27 C, within 20 % of 0.9 uA
@@ -67,48 +67,85 @@ Miller capacitor    4.06 pF (3 units of 30 x 30 um)       fewest units with 60 d
 
 The slope of VBE (PTAT bias) is -1.346 mV/K and that of delta VBE 0.2944 mV/K at 27 C, 7.5 % above k/q ln 24. R2 is an even number of units, because the rppd array interleaves even groups only, so the middle tap sits 0.037 R1 above the zero-slope ratio (about 1.4 trim steps).
 
-RZ was set from a sweep at 5.4 pF on the transistor-level core (12, 26, 40 and 64 units). At 2.5 / gm6 (64 units) the zero falls below the crossover, and the margin read 99 degrees at 600 kHz. At 40 units (1.6 / gm6) it read 79 to 90 degrees, and with the capacitor at one tenth -27 to -18 degrees. The sizing code then takes the fewest 30 um units of ``cmim_miller`` that keep 60 degrees at every point. Two units gave 54.3 degrees at the worst point and three 70.6 degrees, so the block draws three (4.06 pF). Its full run, with the table of checks, is in ``doc/bandgap_sizing.txt``.
+RZ was set from a sweep at 5.4 pF on the transistor-level core (12, 26, 40 and 64 units). At 2.5 / gm6 (64 units) the zero falls below the crossover, and the margin read 99 degrees at 600 kHz. At 40 units (1.6 / gm6) it read 79 to 90 degrees, and with the capacitor at one tenth -27 to -18 degrees. The sizing code then takes the fewest 30 um units of ``cmim_miller`` that keep 60 degrees at every point. With RL at 24 units two units gave 51.5 degrees at the worst point and three 68.8 degrees, so the block draws three (4.06 pF). Its full run, with the table of checks, is in ``doc/bandgap_sizing.txt``.
 
 The input pair follows S1 of the review table. 0.75 mV of sigma at 200 um2 per device scales to 0.48 mV at 480 um2. The primitives run on the redrawn pair read 1.02 mV at 3 sigma of 40 samples for pair_offset_mismatch, which is 0.34 mV of sigma.
 
 Results on the schematic
 ------------------------
 
-The figures below come from ``signoff run signoff/bandgap.toml`` on this tree on 25 December 2026 (the bandgap run), with ``layout = ""``, so every row is judged on the schematic netlists. Each bench has 5 pF on VREF, IPTAT into a diode-connected 8 x 10 um sg13_hv_nmos, code 8, ``reltol=1e-5`` and the fallback off (``optran 1 1 1 0 10u 0``). The typical corner runs at 27 C, slow_cold at ss, -40 C and fast_hot at ff, 125 C, each at 1.65 and 3.3 V where the row asks for both.
+The figures below come from ``signoff run signoff/bandgap.toml`` on this tree on 26 December 2026 (the bandgap run), with ``layout = ""``, so every row is judged on the schematic netlists. Each bench has 5 pF on VREF, IPTAT into a diode-connected 8 x 10 um sg13_hv_nmos, code 8, ``reltol=1e-5`` and the fallback off (``optran 1 1 1 0 10u 0``). The typical corner runs at 27 C, slow_cold at ss, -40 C and fast_hot at ff, 125 C, each at 1.65 and 3.3 V where the row asks for both.
 
-==============  ==========  ========  ===========  ==========  ============  ============
-point           VREF (V)    IDDA      phase        PSR at      settling     settling
-                            (uA)      margin       1 kHz       from off     from on
-                                      (deg)        (dB)        (us)         (us)
-==============  ==========  ========  ===========  ==========  ============  ============
-typical 1.65                          76.8         -63.4       12.1         4.4
-typical 3.3     1.045747    19.40     77.6         -84.0       6.1          7.1
-slow_cold 1.65  1.048037              82.6         -70.6       12.8         4.5
-slow_cold 3.3               14.30     83.6         -84.0       8.2          8.9
-fast_hot 1.65   1.040051              70.6         -44.3       10.2         4.3
-fast_hot 3.3                27.95     71.0         -83.0       7.0          4.0
-==============  ==========  ========  ===========  ==========  ============  ============
+==============  ==========  ========  ===========  ==========  ============  ============  ==========
+point           VREF (V)    IDDA      phase        PSR at      settling     settling      IDDA with
+                            (uA)      margin       1 kHz       from off     from on       EN low
+                                      (deg)        (dB)        (us)         (us)          (nA)
+==============  ==========  ========  ===========  ==========  ============  ============  ==========
+typical 1.65                          74.7         -85.3       10.8         4.5           0.0006
+typical 3.3     1.045791    19.40     75.3         -84.8       5.7          7.5           0.0098
+slow_cold 1.65  1.048158              80.5         -84.9       18.0         4.5           0.00006
+slow_cold 3.3               14.31     81.3         -84.3       8.5          9.0           0.0001
+fast_hot 1.65   1.040806              68.8         -90.8       10.0         4.4           0.83
+fast_hot 3.3                27.95     68.8         -85.8       6.9          2.7           1.69
+==============  ==========  ========  ===========  ==========  ============  ============  ==========
 
-VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.200 mV at typical, 0.103 mV at slow_cold and 0.682 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.083 mV (fast_hot). With EN low the block draws at most 1.69 nA (fast_hot, 3.3 V).
+VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.0094 mV at typical, 0.0076 mV at slow_cold and 0.0118 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.0002 mV.
 
 Against the limits and the project's targets:
 
-- supply_current: 27.95 uA against 50 uA, 22.05 uA of margin, and 2.05 uA under the 30 uA target.
-- phase_margin: 70.6 degrees against 50, 20.6 degrees of margin, and 10.6 over the 60 degree target.
-- settling: at most 12.8 us against the 50 us target and the 60 us that READY needs (goal startup_settle_us), and the error at most 0.0005 mV against 10 mV.
-- supply_rejection: missed at fast_hot and 1.65 V, -44.3 dB against the -60 dB limit (15.7 dB short) and the -70 dB target. The other five points read -63.4 to -84.0 dB, and typical 1.65 V misses the target by 6.6 dB. H7 saw -62.5 dB at that point on the second sketch. The cause is open; a design change that levels the drain voltages of the upper sources (a lift between the emitters and RL) is being tried and is not in this tree.
-- line_change: 0.68 mV against 10 mV.
-- operating_point: 1.0401 to 1.0480 V inside 0.9 to 1.4 V.
-- power_down_current: 1.69 nA against 100 nA.
-- untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00743 over 40 samples, so 3 sigma is 2.2 % against 1 %. The plan expected about 1.7 % at M = 4.
+- supply_current: 27.95 uA against 50 uA, 22.05 uA of margin, and 2.05 uA under the 30 uA target. The kick pull-up's 0.273 uA is part of it.
+- phase_margin: 68.8 degrees against 50, 18.8 degrees of margin, and 8.8 over the 60 degree target.
+- supply_rejection: -84.3 dB at worst (slow_cold 3.3 V) against -60 dB, 24.3 dB of margin, and 14.3 dB under the -70 dB target.
+- settling: at most 18.0 us (slow_cold 1.65 V, from off) against the 50 us target and the 60 us that READY needs (goal startup_settle_us), so 32.0 us under the target, and the error at most 0.0005 mV against 10 mV.
+- line_change: 0.0118 mV against 10 mV. The vdda bench lists it in ``as_printed``, because signoff reads a figure this small in mV as one that may lack its prefix.
+- operating_point: 1.0408 to 1.0482 V inside 0.9 to 1.4 V, 0.141 V from the lower limit.
+- power_down_current: 1.69 nA against 100 nA at 3.3 V, and the own row power_down_current_low_supply 0.83 nA against the same 100 nA at 1.65 V.
+- iptat_line_change (own row): IPTAT moves 0.076 % at typical, 0.053 % at slow_cold and 0.158 % at fast_hot over 1.65 to 3.3 V, against 0.5 %, so 0.342 % of margin. IPTAT is highest at 1.65 V, where the upper sources run nearest their knee.
+- untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00765 over 40 samples, so 3 sigma is 2.3 % against 1 %. The plan expected about 1.7 % at M = 4.
+- supply_rejection_mismatch (stretch, below): -59.2 dB at the worst of 40 samples against -60 dB, missed by 0.8 dB. Half of the samples are above the -70 dB target.
 
-The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the sizing run read -31 to -39 degrees (``doc/bandgap_sizing.txt``).
+The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the sizing run read -34.0 to -42.4 degrees (``doc/bandgap_sizing.txt``).
+
+Supply current
+--------------
+
+The sizing run reads the kick pull-up's current at its top unit and the core injector's at its drain. The pull-up draws 0.339 uA at typical 3.3 V, 0.394 uA at slow_cold 3.3 V and 0.273 uA at fast_hot 3.3 V, and 0.057 and 0.051 uA at 1.65 V (slow_cold, fast_hot). The injector is off at every point (below 1 pA). At fast_hot 3.3 V the 27.95 uA of the dcop bench are the three core branches and IPTAT (4.47 uA each in the sizing run), the beta-multiplier's two branches, the tail and the second stage, and the 0.273 uA of the pull-up, 1.0 % of the total. The pull-up is largest against the total at slow_cold 3.3 V, 0.394 of 14.31 uA (2.8 %).
+
+Supply rejection
+----------------
+
+The loop holds the current of MP1 against VDDA, so of the upper sources' output conductance only the difference between MP3 and MP1 reaches the ladder. With x level with t15, MP3 and MP1 share one drain voltage, and at fast_hot 1.65 V, where both sit 0.142 V above their saturation voltage, MP3 reads 78.83 nS against 79.44 nS for MP1 (two units each). That gives the -90.8 dB of the nominal design.
+
+Under mismatch that cancellation is no longer exact. The study ``benches/studies/psr_knee.sh`` runs the psr bench's circuit from the folders of the mismatch runs, with the operating points of the upper sources printed (``benches/studies/psr_knee.sp``, schematic only). We ran it on the nominal point and on samples 1 and 17 of the bandgap run at fast_hot 1.65 V.
+
+============  =========  =========  =========  ============  ============  ============
+run           MP1 gds    MP2 gds    MP3 gds    MP1 above     MP2 above     MP3 above
+              (nS)       (nS)       (nS)       VDSAT (mV)    VDSAT (mV)    VDSAT (mV)
+============  =========  =========  =========  ============  ============  ============
+nominal       79.44      79.44      78.83      142.1         142.1         142.7
+sample 1      74.13      74.49      68.81      146.7         146.4         152.6
+sample 17     96.82      98.15      90.00      128.8         128.2         134.1
+============  =========  =========  =========  ============  ============  ============
+
+The loop holds x equal to y, so a change of I2 takes a change of I1 that is k = (re + R1) / re times larger, with re = VT / I the emitter resistance of each bank (7.59 kohm at 4.52 uA and 125 C) and R1 = (y - c2) / I2 (25.45 kohm in sample 17), so k = 4.35. Solving the two branches for the common gate swing leaves MP3's current moving by g3 - (k g2 - g1) / (k - 1) per volt of VDDA, and VREF by that times the ladder below tap 8 and re3 (124.9 kohm). In sample 17 that is 90.00 - 98.55 = -8.55 nS, 1.07 mV/V or -59.4 dB by hand, against -59.18 dB simulated. In sample 1 the same hand calculation gives -62.8 dB against -67.2 dB simulated, so at lower levels other terms, such as the amplifier's own mismatch, take part.
+
+The worst sample is therefore set by the spread of output conductance among MP1, MP2 and MP3 at the knee. Near 130 to 150 mV above VDSAT their conductance falls by about 1.3 nS per mV of headroom, and the headroom differs by 5 to 6 mV between MP2 and MP3 in these samples: t15 sits 5.0 to 5.6 mV below x (VBE and resistor mismatch between Q1 with RL and Q3 with the ladder), and the threshold mismatch of the sources moves VDSAT. MP2's share enters with the weight k / (k - 1) = 1.3. To hold every sample under -70 dB the uncancelled conductance must fall about 3.4 times. The direct way is more headroom at fast_hot 1.65 V, where the sources run at about 0.62 V of overdrive with W/L = 1 a branch: four units a branch instead of two would lower VDSAT by about a factor of 1.4, roughly 0.13 V more headroom, where the conductance is lower and flatter. That would add about 0.8 pF more of gate on the upper bus, so the Miller capacitor would have to be sized again. We have not simulated it.
+
+Start-up transient
+------------------
+
+At slow_cold 1.65 V the run from off stopped with "Timestep too small" at 0.279 us in an HBT's self-heating while the core was still off (finding H14). The study ``benches/studies/startup_integration.py`` ran the startup bench at the six points with ngspice's default step control (trapezoidal, trtol 7), with trtol = 1, with gear integration and with reltol 1e-6 (``doc/studies/startup_integration.txt``). Every variant but the default finished at all six points, and all four agree where they finish: the errors to within 0.2 nV, the settling times within 0.3 % for trtol = 1 and reltol 1e-6 and within 1.0 % for gear, which settles earlier at every point. The bench takes trtol = 1, which keeps trapezoidal integration and so does not damp ringing as gear does. Summed over the six points it took 191 s against 183 s for gear and 205 s for reltol 1e-6, and about 18 % more than the default where the default finishes. The sizing code's settling runs take the same option.
+
+Power-down
+----------
+
+With EN low at fast_hot 1.65 V the plain operating point fails dynamic gmin, true gmin and source stepping (finding H15), while at 3.3 V it converges. The pd bench therefore sweeps VDDA from 3.3 V down past 1.65 V in 50 mV steps, each point starting from its neighbour, and reads the current at the corner's supply with ``meas ... at=``, so a supply outside the sweep fails the run. The fallback stays off, so every point of the sweep is a converged operating point.
 
 What is open
 ------------
 
 - Every row waits for the layout of step 5, and the temperature and trim rows for the temp and trim benches.
-- supply_rejection at fast_hot and 1.65 V, above.
+- supply_rejection_mismatch, above.
 - The loop bench's seed holds the loop with a 5 pF bench capacitor from o1 to LPO (see below), so a loop that rings on its own still seeds. The sizing run's own seeds have no such capacitor.
 
 Operating points in the benches

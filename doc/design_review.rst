@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B5). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B5). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
 Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, with the benches of ``benches/bandgap/`` on the schematic.
 
@@ -56,7 +56,7 @@ First review
      - Resistance extraction on cells without MOS can fail, and a failing pex would fail both rppd rows on every landing.
      - medium
      - Cells with no MOS keep parasitics = "c", and the rppd strap resistance is a hand calculation in the primitive's tests.
-     - Every primitive cell without MOS keeps "c", and the MOS cells and ``primitive_tile`` take "rc". pex passed for all 18 cells in the primitives run. rppd_ratio and rppd_ratio_mismatch passed there on the extracted bandgap array. The wire resistance that "c" leaves out is added up by hand in ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.044 % on a tap ratio at the high metal corner (``doc/rppd_array.rst``).
+     - Every primitive cell without MOS keeps "c", and the MOS cells and ``primitive_tile`` take "rc". pex passed for all 18 cells in the primitives run. rppd_ratio and rppd_ratio_mismatch passed there on the extracted bandgap array. The wire resistance that "c" leaves out is added up by hand in ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.0504 % on a tap ratio at the high metal corner since RL went to 24 units, just over the test's 0.05 %, so the test stands as a listed miss (``doc/rppd_array.rst``).
    * - F9
      - The first plan's CI load was about 240 core-minutes, at least 120 minutes on two cores.
      - high
@@ -141,7 +141,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - The amplifier's bias hung from a bus that the upper bus biased, a second positive loop. VREF latched near VDDA and the phase margin read -60 to -65 degrees.
      - high
      - The tail and the second-stage sink come from a beta-multiplier of their own (``mirror_bm_pmos`` and ``mirror_bias_nmos``).
-     - phase_margin: 70.6 to 83.6 degrees on the schematic in the bandgap run (limit 50, target 60). settling_from_off and settling_from_on: at most 0.0005 mV in the bandgap run. operating_point: 1.0401 to 1.0480 V in the bandgap run. The forced-state runs of the startup bench end on the operating point at every point.
+     - phase_margin: 68.8 to 81.3 degrees on the schematic in the bandgap run of 26 December 2026 (limit 50, target 60). settling_from_off and settling_from_on: at most 0.0005 mV in that run. operating_point: 1.0408 to 1.0482 V in that run. The forced-state runs of the startup bench end on the operating point at every point.
    * - H2
      - Start-up never settled, the oscillation of H1.
      - high
@@ -161,17 +161,17 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - Sweeps hopped between operating points.
      - high
      - The sweeps are continuations from a seeded first point, and the vdda and temp post commands fail a curve that is not smooth.
-     - line_change: at most 0.68 mV in the bandgap run, with the largest step between neighbouring points 0.083 mV. The temp bench's smoothness figure comes with the bench, pending.
+     - line_change: at most 0.0118 mV in the bandgap run of 26 December 2026, with the largest step between neighbouring points 0.0002 mV. The temp bench's smoothness figure comes with the bench, pending.
    * - H6
      - Without a nulling resistor, 3.75 pF gave 42 degrees.
      - medium
      - RZ of 40 rppd units (110.7 kohm, 1.6 / gm6) in series with 4.06 pF (three 30 um units).
-     - phase_margin (above) and the fault compensation_shrunk: caught in the bandgap run; the sizing run read -31 to -39 degrees at one tenth.
+     - phase_margin (above) and the fault compensation_shrunk: caught in the bandgap run; the sizing run read -34.0 to -42.4 degrees at one tenth.
    * - H7
      - Supply rejection at fast_hot 1.65 V read -62.5 dB.
      - low
-     - None yet. The rejection at fast_hot and 1.65 V fell to -44.3 dB on this design; a lift that levels the drain voltages of the upper sources is being tried.
-     - supply_rejection: missed at fast_hot and 1.65 V, -44.3 dB in the bandgap run (limit -60, target -70), pending; -63.4 to -84.0 dB at the other five points.
+     - The rejection first fell to -44.3 dB at that point, whose cause was H13 (below). With 2 RL level with the ladder it reads -90.8 dB.
+     - supply_rejection: -84.3 to -90.8 dB on the schematic in the bandgap run of 26 December 2026 (limit -60, target -70). Under mismatch at fast_hot 1.65 V the worst of 40 samples reads -59.2 dB, in the stretch row supply_rejection_mismatch.
    * - H8
      - With its own bias the amplifier could hold the core off (ss, 1.65 V, VREF at 10.6 mV).
      - high
@@ -197,6 +197,71 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - high
      - The temp bench pins each interval with ``find ... at=`` at both ends.
      - The fault measure_out_of_interval, with the temp bench, pending.
+
+Review of the bandgap schematic and of the layout plan (H13 to H17, L1 to L5)
+-----------------------------------------------------------------------------
+
+The review of the schematic as built gave H13 to H16, a chain of operating points over temperature gave H17, and the review of the layout plan gave L1 to L5 (see the review record). "Bandgap run" here is ``signoff run signoff/bandgap.toml`` on the tree that brought these fixes, run on 26 December 2026, and "primitives run" the same for ``signoff/primitives.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H13
+     - ff, 125 C, 1.65 V: VREF moved 6.11 mV for 1 V of supply (-44.3 dB). MP3 sat 0.589 V across against 0.446 V of saturation voltage, with 38.8 nS against MP1's 14.4 nS, and the loop cancels MP1's share only. t15 sat 77 to 135 mV above x.
+     - high
+     - The sizing code sets 2 RL equal to R2 and the 15 taps above it (RL from 18 to 24 units), so x sits level with t15 and MP3 shares MP1's drain voltage.
+     - supply_rejection on the schematic in the bandgap run, -84.3 to -90.8 dB at the six points, and the stretch row supply_rejection_mismatch over 40 samples at fast_hot 1.65 V (``doc/bandgap.rst``). rppd_ratio and rppd_ratio_mismatch on the redrawn ``rppd_bandgap`` in the primitives run. After extraction in step 5, pending.
+   * - H14
+     - ss, -40 C, 1.65 V, RL at 24 units: the startup bench's run from off stopped with "Timestep too small" at 0.279 us in an HBT's self-heating.
+     - medium
+     - The startup bench and the sizing code's settling runs take ``.option trtol=1``, chosen from a study of four step controls at the six points (``doc/studies/startup_integration.txt``).
+     - settling_from_off and its settling time on the schematic in the bandgap run (18.0 us at slow_cold 1.65 V). After extraction in step 5, pending.
+   * - H15
+     - ff, 125 C, 1.65 V, EN low: the plain operating point failed dynamic gmin, true gmin and source stepping.
+     - medium
+     - The pd bench sweeps VDDA down from 3.3 V, where the point converges, past 1.65 V, and reads the figures at the corner's supply. The own row power_down_current_low_supply holds 100 nA at 1.65 V.
+     - power_down_current and power_down_current_low_supply on the schematic in the bandgap run (at most 1.69 and 0.83 nA). After extraction in step 5, pending.
+   * - H16
+     - RL over R1 was typed into ``dcop.sp``, ``vdda.sp``, the rppd bench and a test case. With RL at 24 units the dcop branch check read 66.7 % and printed no VREF.
+     - medium
+     - The sizing code writes ``pegref/blocks/bandgap/drawn_ratios.inc`` beside ``parameters.py``, and both configurations include it in every simulation.
+     - ``tests/test_drawn_ratios.py``: the include against the drawn cells and against what the sizing code writes, and a scan of every deck under ``benches/`` for typed ratios.
+   * - H17
+     - A chain of operating points over temperature needed ngspice's own gmin or source stepping above about 80 to 100 C, about 24 s a point against 1.3 s.
+     - medium
+     - The temp bench records which points stepped and what they cost, and its step keeps few points in that range.
+     - The temp bench of step 4, pending.
+   * - L1
+     - The npn array's 46 dummies, added to the schematic netlist as the extraction will hold them, made the seeded dcop fail every gmin stage at typical 3.3 V, and source stepping reached the point only with the dummies' nodes seeded, after 26 s against about 1 s.
+     - high
+     - Step 5 starts with a dummy study at three corners and picks a remedy before routing.
+     - Step 5, pending.
+   * - L2
+     - At schematic cost the temp bench with a 16-code trim search costs 26 to 33 core-minutes for 43 runs, which leaves little of the CI budget for the extracted netlist.
+     - high
+     - The trim search bisects over the codes (at most five operating points), and the trim bench alone reads all 16.
+     - Steps 4 and 5 and the CI time table, pending.
+   * - L3
+     - Once ``bandgap.toml`` names a layout, the schematic items end, so faults named on them fail unless their rows pass after extraction in the same landing.
+     - high
+     - The drawn blocks are judged for DRC, LVS and extraction as cells of the primitive configuration first, and one later landing moves ``bandgap.toml`` and every fault at once.
+     - Step 5, pending.
+   * - L4
+     - H13 changes RL and with it ``rppd_bandgap`` and the core's floor plan, so a layout drawn before the fix would be drawn twice.
+     - medium
+     - The layout starts from the matrix points that the H13 fix settles.
+     - The redrawn ``rppd_bandgap`` in the primitives run of this tree. The layout itself comes in step 5, pending.
+   * - L5
+     - VREF and bn have no Metal2 at the top level, so a Metal2 strap shorts nothing and the fault vref_shorted would not fail.
+     - medium
+     - The fault's strap is drawn on the routing metal where the two tracks pass in one channel.
+     - The fault vref_shorted with the layout of step 5, pending.
 
 Findings while building the bandgap on the schematic
 ----------------------------------------------------
@@ -266,7 +331,7 @@ These came up in step 2, from runs on this tree.
      - The "c" extraction carries no wire resistance. Interleaving spreads the ten R1 segments over the whole 220 um row, so their Metal2 links are the longest per ohm, and the trim segments carry almost no wire.
      - low
      - 2 um Metal2 tracks, one per group in each channel, and the south channel in the reverse order of the north one, so every unit's stubs add up to the same length.
-     - ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.044 % on a tap ratio at the high metal corner, against 0.1 % for rppd_ratio.
+     - ``test_wiring_adds_little_to_any_tap_ratio``: at most 0.0504 % on a tap ratio at the high metal corner with RL at 24 units, against 0.1 % for rppd_ratio and 0.05 % in the test, which stands as a listed miss.
    * - P4
      - In a run of the kit's DRC deck (table metal1) on two 1 um wide Metal1 bars 0.2 um apart over 3 um, M1.e was not flagged, while a 1 um bar beside a 0.2 um line at the same space was.
      - medium

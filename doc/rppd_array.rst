@@ -25,14 +25,14 @@ Matrix
 ================  ============  =========  =======================================  ====  ==============
 cell              unit w x l    trim w     groups (segments)                        taps  size (um)
 ================  ============  =========  =======================================  ====  ==============
-``rppd_bandgap``  1.0 x 10.5    3.86       R1 10, R2 44 (ladder), RL 18, RB 30,     16    220.1 x 44.2
-                                           RZ 12
+``rppd_bandgap``  1.0 x 10.5    3.88       R1 10, R2 44 (ladder), RL 24, RB 30,     16    264.6 x 44.2
+                                           RZ 40
 ``rppd_narrow``   0.5 x 5.0     0.5        RA 2, RB 2 (ladder)                      2     11.5 x 23.1
 ================  ============  =========  =======================================  ====  ==============
 
 Each array has two dummies at each end.
 
-The bandgap's array follows the first sizing of the bandgap. A unit segment is 2.768 kohm at typical and 27 C, so R1 is 27.7 kohm, RL 49.8 kohm, the beta-multiplier resistor RB 83.0 kohm and the nulling resistor RZ 33.2 kohm. The ladder runs 44 units (4.4 R1) from R2A to T0, then 15 trim segments of 0.723 kohm (0.0261 R1). Tap 8 sits 4.609 R1 above R2A, and the whole ladder is 4.792 R1. The bandgap step may move these values and redraw this cell.
+The bandgap's array follows the bandgap's sizing code. A unit segment is 2.768 kohm at typical and 27 C, so R1 is 27.7 kohm, the lift resistor RL 66.4 kohm, the beta-multiplier resistor RB 83.0 kohm and the nulling resistor RZ 110.7 kohm. The ladder runs 44 units (4.4 R1) from R2A to T0, then 15 trim segments of 0.719 kohm (0.0260 R1). Tap 8 sits 4.608 R1 above R2A, and the whole ladder is 4.790 R1. RL is half of the whole ladder, rounded to an even count, so that x sits level with t15 (finding H13 in the review table). The benches read these ratios from ``pegref/blocks/bandgap/drawn_ratios.inc``, which the sizing code writes.
 
 The drawn resistance of a segment uses the kit model's own terms at res_typ and 27 C: 260 ohm per square, the width increased by 12 nm (6 nm in the subcircuit and 6 nm from the model's xw), and 35 ohm um of head resistance at each end. The test ``test_schematic_ratio_agrees_with_the_drawn_formula`` runs the bench on the schematic netlists, so the kit model itself is set against this formula, and R2 over R1 agreed to 1e-6.
 
@@ -49,7 +49,7 @@ Construction
 Wiring resistance
 -----------------
 
-The arrays are extracted with ``parasitics = "c"``, so the bench sees no wire resistance. The test ``test_wiring_adds_little_to_any_tap_ratio`` adds it up by hand from the drawn geometry, at the high metal corner of the kit's extraction rules (Metal1 0.135 and Metal2 0.103 ohm per square, 20 ohm for each Via1). In the bandgap's array the stubs and links add 0.28 to 0.30 % to each group, most of it the same for every unit, so it cancels in the ratios. What is left moves the tap ratios by 0.022 % at T0 up to 0.044 % at T15, because the trim segments carry almost no wire and the ten R1 segments carry the longest Metal2 links. The test holds it under 0.05 %. The poly contact bars are left out of this sum.
+The arrays are extracted with ``parasitics = "c"``, so the bench sees no wire resistance. The test ``test_wiring_adds_little_to_any_tap_ratio`` adds it up by hand from the drawn geometry, at the high metal corner of the kit's extraction rules (Metal1 0.135 and Metal2 0.103 ohm per square, 20 ohm for each Via1). In the bandgap's array the stubs and links add 0.28 to 0.31 % to each group, most of it the same for every unit, so it cancels in the ratios. What is left moves the tap ratios by 0.028 % at T0 up to 0.0504 % at T15, because the trim segments carry almost no wire and the ten R1 segments carry the longest Metal2 links. The test holds it under 0.05 %, which the array missed by 0.0004 % once RL went from 18 to 24 units and the row grew by 44 um, so the test stands as a listed miss. The shift is a quarter of rppd_ratio's 0.1 %, and the trim corrects a ratio error of this size. The poly contact bars are left out of this sum.
 
 Refused parameter sets
 ----------------------
@@ -73,14 +73,14 @@ From ``signoff run signoff/primitives.toml`` on this tree, bench ``benches/primi
 ===========================  ================  ================  ================  ======================
 figure                       typical, 27 C     slow_cold, -40 C  fast_hot, 125 C   40 samples at typical
 ===========================  ================  ================  ================  ======================
-``ratio_error_pct``          4.9e-5 %          9.5e-5 %          6.7e-5 %          0.017 to 0.371 %
-``r2_over_r1``               4.792             4.792             4.792             4.776 to 4.809
-``rl_error_pct``             1.0e-5 %          1.1e-5 %          9.4e-6 %          0.015 to 0.392 %
-``rb_error_pct``             2.6e-5 %          2.8e-5 %          2.4e-5 %          0.017 to 0.440 %
-``rz_error_pct``             2.6e-6 %          2.8e-6 %          2.4e-6 %          0.005 to 0.598 %
-``narrow_ratio_error_pct``   1.2e-6 %          1.3e-6 %          1.1e-6 %          0.22 to 2.87 %
+``ratio_error_pct``          4.9e-5 %          9.5e-5 %          6.7e-5 %          0.0045 to 0.645 %
+``r2_over_r1``               4.790             4.790             4.790             4.769 to 4.821
+``rl_error_pct``             1.8e-5 %          2.0e-5 %          1.7e-5 %          0.0013 to 0.684 %
+``rb_error_pct``             2.6e-5 %          2.8e-5 %          2.4e-5 %          0.0040 to 0.638 %
+``rz_error_pct``             3.9e-5 %          4.2e-5 %          3.5e-5 %          0.0007 to 0.690 %
+``narrow_ratio_error_pct``   1.2e-6 %          1.3e-6 %          1.1e-6 %          0.047 to 2.65 %
 ===========================  ================  ================  ================  ======================
 
-Only ``ratio_error_pct`` of the bandgap's array is judged. rppd_ratio met 9.5e-5 % against its limit of 0.1 % (margin 0.0999 %), and rppd_ratio_mismatch met 0.371 % at its worst sample against 1.0 % (margin 0.63 %). The other figures are printed for this note. The corners move the tap ratios by less than 1e-4 %, as expected with the heads' share equal in unit and trim segments. Under mismatch the narrow array, with two segments of 2.5 um2 a group against ten and more of 10.5 um2 in the bandgap's, spreads about six times wider (sigma 0.66 % against 0.10 %), and its worst sample (2.87 %) would not meet the 1 % of rppd_ratio_mismatch.
+Only ``ratio_error_pct`` of the bandgap's array is judged. rppd_ratio met 9.5e-5 % against its limit of 0.1 % (margin 0.0999 %), and rppd_ratio_mismatch met 0.645 % at its worst sample against 1.0 % (margin 0.355 %). With RL at 24 units the row holds six more segments, so the samples draw other values than before, when the worst read 0.371 %. The other figures are printed for this note. The corners move the tap ratios by less than 1e-4 %, as expected with the heads' share equal in unit and trim segments. Under mismatch the narrow array, with two segments of 2.5 um2 a group against ten and more of 10.5 um2 in the bandgap's, spreads several times wider, and its worst sample (2.65 %) would not meet the 1 % of rppd_ratio_mismatch.
 
 The fault ``resistor_spacing_cut`` draws the segments 0.15 um apart and must fail drc.

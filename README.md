@@ -6,13 +6,13 @@ Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and i
 
 ## Status
 
-Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, line change, start-up and power-down rows are met on the schematic at three corners and both supplies, two faults are caught, and supply rejection at fast_hot and 1.65 V is still missed (`doc/bandgap.rst`). Its layout, its temperature and trim benches and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, supply rejection, line change, start-up and power-down rows and the project's own rows for the power-down current at 1.65 V and IPTAT's line change are met on the schematic at three corners and both supplies, and two faults are caught (`doc/bandgap.rst`). The stretch row of supply rejection over 40 mismatch samples is printed and missed by one sample. Its layout, its temperature and trim benches and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 | cell | what it is |
 |---|---|
 | `npn_m4n24` | the bandgap's array: Q1 (4 units), Q2 (96) and Q3 (4) in one centroid, 104 devices and 46 dummies (drawn, not netlisted) |
 | `npn_m1n8` | one unit against 8 in a 3 x 3 core, 9 devices and 16 dummies (drawn, not netlisted) |
-| `rppd_bandgap` | the bandgap's resistors: R1, the ladder R2 with 16 taps, RL, RB and RZ interleaved in one row of 1 x 10.5 um segments |
+| `rppd_bandgap` | the bandgap's resistors: R1, the ladder R2 with 16 taps, RL, RB and RZ interleaved in one row of 1 x 10.5 um segments; the benches read its ratios from `pegref/blocks/bandgap/drawn_ratios.inc` |
 | `rppd_narrow` | the narrowest legal segment (0.5 um) in a small array of two groups and two taps |
 | `mirror_bg_pmos` | the bandgap's upper bus: MP1, MP2, MP3 and the IPTAT source, 2 units of sg13_hv_pmos 4/8 each |
 | `mirror_bm_pmos`, `mirror_load_pmos` | the amplifier's beta-multiplier mirror and first-stage load, 1:1 |
@@ -28,7 +28,7 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `trim_pmos`, `trim_nmos` | the bandgap's trim inverters |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
-See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them, whose decks are in `benches/studies/`.
+See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee), whose decks and scripts are in `benches/studies/`.
 
 ## Use
 
@@ -65,7 +65,7 @@ The lab document that the specification started from ("How to Design Bandgap Cir
 | `pegref/primitives/` | one module for each primitive, and `centroid.py`, the group assignment they share |
 | `pegref/checks/` | the own rule and matching measurements, run by signoff as the `rules` bench |
 | `pegref/analysis/` | the point and smoothness checks of swept bandgap curves, the post commands of the `vdda` and `temp` benches, the trim choice, and `seeded.py`, which runs a bandgap bench from a settled power-up (`doc/analysis.rst`, `doc/bandgap.rst`) |
-| `pegref/blocks/bandgap/` | the bandgap's sizing code, the parameters it writes and its netlist from the primitives |
+| `pegref/blocks/bandgap/` | the bandgap's sizing code, the parameters and drawn-ratio include it writes, and its netlist from the primitives |
 | `pegref/tile.py` | `primitive_tile`, every matrix cell side by side |
 | `pegref/cells.py` | the cells of the matrix and their parameters |
 | `pegref/views.py` | netlist and pin list writer, and the call that draws a cell in KLayout |
