@@ -163,4 +163,4 @@ The fixes, each from runs on this tree on 25 December 2026:
 - The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
 - The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
 
-The kick currents and the seed capacitor are in the seed decks only, and no bench deck holds them, so they choose where Newton starts and change no figure. Two runs show it: ``dcop`` read the same 1.045747 V at typical 3.3 V before and after the kicks went in, and ``loop`` the same 79.3081 degrees at fast_hot 1.65 V before and after the seed capacitor (both on the four-unit Miller capacitor of that day). In the bandgap run, 66 of the 67 bench runs converged at their first attempt. The vdda sweep at slow_cold failed its first point from the seed's mean and ran from its last point, the second attempt. Without the dummies and from the seed, an operating point takes about 1 s, where it took 15 to 80 s of stepping before.
+The kick currents and the seed capacitor are in the seed decks only, and no bench deck holds them, so they choose where Newton starts and change no figure. Two runs show it: ``dcop`` read the same 1.045747 V at typical 3.3 V before and after the kicks went in, and ``loop`` the same 79.3081 degrees at fast_hot 1.65 V before and after the seed capacitor (both on the four-unit Miller capacitor of that day). In the bandgap run of 26 December 2026, 106 of the 107 seeded bench runs converged at their first attempt. The vdda sweep at slow_cold failed its first point from the seed's mean and ran from its last point, the second attempt. Without the dummies and from the seed, an operating point takes about 1 s, where it took 15 to 80 s of stepping before.
