@@ -159,7 +159,7 @@ ngspice 45 finds no operating point of this block from its default guess. Two th
 The fixes, each from runs on this tree on 25 December 2026:
 
 - The dummies are drawn but not netlisted (``pegref/primitives/npn_array.py``). Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. ``signoff run signoff/primitives.toml`` still passes LVS on every cell without them in the schematic, and the matching check counts them in the extracted netlist, where they remain.
-- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran.
+- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran. The psr bench takes ``--source-first``, which moves ``gminsteps=0`` (source stepping alone) to the front, because at fast_hot 1.65 V every mismatch sample's operating point failed Newton with a NaN in the HBT temperature limiting, then dynamic and true gmin stepping, before source stepping converged. The other benches keep the default order. In a bandgap run of 26 December 2026 with ``--source-first`` on every seeded bench, the startup bench's operating point at fast_hot 3.3 V landed 11.6 uV from the one that gmin stepping finds, and its run from off read 0.079 mV of error against 0.0005 mV, so the two solving paths disagree there by more than the tolerance suggests (finding B6).
 - The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
 - The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
 

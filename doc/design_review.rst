@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B5). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B6). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
 Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, with the benches of ``benches/bandgap/`` on the schematic.
 
@@ -302,6 +302,12 @@ These came up in step 4, from runs on this tree on 25 December 2026.
      - medium
      - The loop bench's seed deck holds the loop stable with a 5 pF bench capacitor from o1 to LPO. It changes no operating point.
      - compensation_shrunk (above).
+
+   * - B6
+     - With source stepping tried before gmin stepping in every seeded bench, the startup bench at fast_hot 3.3 V found its operating point 11.6 uV (1.0408175 against 1.0408059 V) from the one that gmin stepping finds, and its run from off ended 0.079 mV from it, where the default order reads 0.0005 mV. signoff then refused the figure as one that may lack its unit prefix, and the fault startup_removed could catch nothing.
+     - medium
+     - Only the psr bench takes source stepping first (``--source-first``), where every mismatch sample at fast_hot 1.65 V reached source stepping anyway after gmin stepping had failed. Why two solving paths land 11.6 uV apart at reltol 1e-5 is open.
+     - supply_rejection_mismatch and the startup rows in the bandgap run, which keep their figures of the default order.
 
 Findings while building the rppd array and the own checks
 ---------------------------------------------------------

@@ -63,12 +63,12 @@ def start_up_folder(folder, init=(), osdi=True):
 
 
 def run_seeded(folder, seed, bench, header, netlists, init=(), post=None, osdi=True, extra=None, unset=(),
-               timeout=900):
+               arguments=(), timeout=900):
     """A bench through pegref.analysis.seeded, framed as signoff frames a command bench.
 
     folder becomes $SIGNOFF_DIR and holds header.spice, cells.spice and the runs; the start-up file goes in
     folder/spice. extra adds variables to the environment and unset removes some. Returns the finished process and
-    the figures printed on stdout.
+    the figures printed on stdout. arguments go to the driver's command line.
     """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is needed to run the bench")
@@ -84,7 +84,7 @@ def run_seeded(folder, seed, bench, header, netlists, init=(), post=None, osdi=T
                        SIGNOFF_DIR=str(folder), **(extra or {}))
     for name in unset:
         del environment[name]
-    command = [sys.executable, "-m", "pegref.analysis.seeded", str(seed), str(bench)]
+    command = [sys.executable, "-m", "pegref.analysis.seeded", str(seed), str(bench), *arguments]
     if post is not None:
         command += ["--post", post]
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=timeout)

@@ -145,6 +145,23 @@ def test_bench_that_never_solves_fails_every_attempt(tmp_path):
     assert "vout_v" not in result.stdout
 
 
+def test_source_first_fails_every_attempt_in_its_own_order(tmp_path):
+    result, figures = seeded(tmp_path, bench="unsolvable.sp", arguments=["--source-first"])
+    refused(result, figures, "every attempt failed")
+    attempts = [(options, start) for options in ("gminsteps=0", "gminsteps=1", "gminsteps=50") for start in ("mean", "last")]
+    for number, (options, start) in enumerate(attempts, start=1):
+        assert f"attempt {number} ({options}, {start} seed) failed" in result.stderr
+    assert "attempt 7" not in result.stderr
+
+
+def test_source_first_starts_with_source_stepping(tmp_path):
+    result, figures = seeded(tmp_path, arguments=["--source-first"])
+    assert result.returncode == 0, result.stderr
+    assert set(figures) == {"vout_v", "idd_ua"}
+    assert "attempt 1 (gminsteps=0, mean seed) ran" in result.stderr
+    assert ".option gminsteps=0" in (tmp_path / "bench1.sp").read_text()
+
+
 def test_failing_post_command_fails_the_run(tmp_path):
     result, figures = seeded(tmp_path, post="exit 3")
     assert result.returncode != 0

@@ -135,6 +135,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pegref.analysis.seeded", description=__doc__.splitlines()[0])
     parser.add_argument("seed", help="deck that settles the block and writes seed.dat")
     parser.add_argument("bench", help="bench deck run from the seed's node voltages")
+    parser.add_argument("--source-first", action="store_true",
+                        help="try source stepping alone before the default stepping, for a bench whose operating "
+                        "points reach source stepping anyway after gmin stepping has failed")
     parser.add_argument("--post", help="shell command run after the bench in the project's root, as signoff's post "
                         "for a deck (signoff takes no post with a command); its figures follow the bench's")
     args = parser.parse_args(argv)
@@ -162,7 +165,8 @@ def main(argv=None):
         # BENCH
         title, body = read_deck(args.bench)
         failures = []
-        attempts = [(options, start) for options in ATTEMPTS for start in ("mean", "last")]
+        order = [ATTEMPTS[-1], *ATTEMPTS[:-1]] if args.source_first else ATTEMPTS
+        attempts = [(options, start) for options in order for start in ("mean", "last")]
         for number, (options, start) in enumerate(attempts, start=1):
             seed_file = folder / ("seed.inc" if start == "mean" else "seed_last.inc")
             bench_deck = folder / f"bench{number}.sp"
