@@ -168,6 +168,19 @@ def test_pd_reads_nanoamps(tmp_path):
     assert only(figures, "iptat_off_na") == pytest.approx(3000, rel=1e-6)
 
 
+# the sweep carries the 3.3 V point down, and the figures are read at the corner's own supply
+def test_pd_reads_at_the_low_supply(tmp_path):
+    result, figures = run_bench(tmp_path, "pd", netlists=[held_drops()], vdd=1.65)
+    assert result.returncode == 0, result.stdout[-3000:]
+    assert only(figures, "idda_off_na") == pytest.approx(1e9 * 1.65 / 330e3 + 3000, rel=1e-6)
+
+
+def test_pd_supply_below_the_sweep_prints_nothing(tmp_path):
+    result, figures = run_bench(tmp_path, "pd", netlists=[held_drops()], vdd=1.55)
+    assert "idda_off_na" not in figures
+    assert "iptat_off_na" not in figures
+
+
 def test_pd_prints_on_the_block(tmp_path):
     result, figures = run_bench(tmp_path, "pd")
     assert result.returncode == 0, result.stdout[-3000:]

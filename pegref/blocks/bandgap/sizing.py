@@ -13,7 +13,7 @@ import tomllib
 from pegref.blocks.bandgap import netlist
 from pegref.cells import MATRIX, cell, make, pass_tree_switches
 from pegref.primitives.cmim_decap import unit_ff
-from pegref.primitives.rppd_array import GRID as RPPD_GRID, segment_ohm
+from pegref.primitives.rppd_array import GRID as RPPD_GRID, RppdArray, segment_ohm
 
 ROOT = pathlib.Path(__file__).resolve().parents[3]
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -396,22 +396,18 @@ def nodeset(nodes, core=False):
     return [".nodeset " + " ".join(items[start:start + 6]) for start in range(0, len(items), 6)]
 
 
-def ladder_ratio(cells, point):
-    groups = cells["rppd_bandgap"][1]["groups"]
-    return groups["R2"] / groups["R1"] + (TAPS - 1) * point["trim_ratio"] / groups["R1"]
-
-
 def operating_point(point, cells, nodes, code=MIDDLE_CODE, overrides=None):
     """VREF, IDDA, branch currents and the amplifier's state from one op started at the seed."""
     groups = cells["rppd_bandgap"][1]["groups"]
+    ratios = {name: value for name, value, _ in drawn_ratios(cells)}
     lines = bench_lines(point, "bandgap", overrides, code=code) + nodeset(nodes)
     control = [
         "op",
         "let vref_v = v(vref)",
         "let idda_ua = -i(vdda) * 1e6",
         "let i2r1_mv = (v(xdut.y) - v(xdut.c2)) * 1e3",
-        f"let i1r1_mv = v(xdut.l) * 1e3 / {groups['RL'] / groups['R1']} - i2r1_mv",
-        f"let i3r1_mv = (v(xdut.t15) - v(xdut.c3)) * 1e3 / {ladder_ratio(cells, point)}",
+        f"let i1r1_mv = v(xdut.l) * 1e3 / {ratios['bandgap_rl_over_r1']} - i2r1_mv",
+        f"let i3r1_mv = (v(xdut.t15) - v(xdut.c3)) * 1e3 / {ratios['bandgap_ladder_over_r1']}",
         "let bus_v = v(xdut.bus)", "let bn_v = v(xdut.bn)", "let x_v = v(xdut.x)", "let tail_v = v(xdut.tail)",
         "let o1_v = v(xdut.o1)", "let sense_v = v(xdut.sense)", "let kick_v = v(xdut.kick)",
         f"let bias_ua = v(xdut.bms) * 1e6 / {groups['RB'] * point['rppd']['unit_ohm']}",
@@ -501,14 +497,9 @@ def device_facts(trim_width_um=3.86):
 def points(facts, cells):
     """Corner and supply of every transistor-level run, with the facts of its corner."""
     table = corners()
-    rppd = cells["rppd_bandgap"][1]
-    length = round(rppd["length_um"] * 1000)
-    trim_ratio = segment_ohm(round(rppd["trim_width_um"] * 1000), length) / segment_ohm(
-        round(rppd["width_um"] * 1000), length)
     found = {}
     for name, vdd in LOOP_POINTS:
-        found[(name, vdd)] = {"name": f"{name} {vdd} V", "corner": table[name], "vdd": vdd,
-                              "trim_ratio": trim_ratio, **facts[name]}
+        found[(name, vdd)] = {"name": f"{name} {vdd} V", "corner": table[name], "vdd": vdd, **facts[name]}
     return found
 
 
@@ -534,8 +525,6 @@ def write_parameters(cells, path=PARAMETERS):
 # DRAWN RATIOS INCLUDE
 def drawn_ratios(cells):
     """(name, value, words) of every rppd ratio that a bench needs, from the drawn arrays' model terms."""
-    from pegref.primitives.rppd_array import RppdArray
-
     bandgap = RppdArray(name="rppd_bandgap", **cells["rppd_bandgap"][1])
     narrow = RppdArray(name="rppd_narrow", **MATRIX["rppd_narrow"][1])
     r1 = bandgap.group_ohms()["R1"]
