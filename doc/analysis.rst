@@ -90,7 +90,7 @@ Tests
 
 The table in ``tests/cases/analysis/wrdata_vdda.dat`` was written by ngspice 45 from the deck beside it, ``wrdata_vdda.sp``, in which diodes and resistors stand in for the bandgap. A test runs the deck again and compares the output with the committed table byte for byte, and another runs the command on it.
 
-We have not run the checks on a bandgap sweep, because the bandgap netlist and its ``vdda`` bench are not built yet.
+The ``vdda`` bench of the bandgap runs the command at every corner (``doc/bandgap.rst``).
 
 Temperature curve
 =================
@@ -102,13 +102,13 @@ Temperature curve
 ====================  ==============================================================  ================================
 figure                what                                                            row
 ====================  ==============================================================  ================================
-``drift_ppm``         box drift over -40 to 125 C, in ppm/C                           drift, drift_mismatch
+``numpy_drift_ppm``   box drift over -40 to 125 C, in ppm/C, from numpy               printed
 ``numpy_gap_uv``      the larger of \|numpy max - script max\| and \|numpy min -      extrema_agreement
                       script min\|, in uV
 ``largest_step_mv``   largest VREF step between neighbouring points of the curve      printed
 ====================  ==============================================================  ================================
 
-The drift is (max - min) / (VREF at 27 C x 165 C) x 1e6, with the extrema taken over the points from -40 to 125 C. We use VREF at 27 C as the reference because the plan's Benches section defines the box method that way, and it is also the nominal VREF of the lab document's Test Bench 2, whose specifications hold at 27 C unless stated otherwise. A chain stepped from -40 C by more than one degree has no point at 27 C, so VREF is then interpolated linearly between the two points around it. The detail log says which of the two was used.
+The drift rows read ``drift_ppm``, which the bench's control script prints (see the driver below); the command's ``numpy_drift_ppm`` is the same box drift worked again from the raw file, printed beside it. The drift is (max - min) / (VREF at 27 C x 165 C) x 1e6, with the extrema taken over the points from -40 to 125 C. We use VREF at 27 C as the reference because the plan's Benches section defines the box method that way, and it is also the nominal VREF of the lab document's Test Bench 2, whose specifications hold at 27 C unless stated otherwise. A chain stepped from -40 C by more than one degree has no point at 27 C, so VREF is then interpolated linearly between the two points around it. The detail log says which of the two was used.
 
 The figures, the exit status and the detail lines follow the ``vdda`` command. Every detail line on standard error starts with ``temp:``, and spicelib's own warnings are passed on with the prefix ``temp: spicelib:``.
 
@@ -130,6 +130,53 @@ The command exits with status 2, and prints no figure, on:
 - a missing, empty or non-ASCII extrema file, a line of another form, a value that is not a plain decimal number, a missing, repeated or unknown name
 
 It exits with status 1, and prints no figure, when a point is rejected or a hop is found.
+
+The temp bench's driver
+=======================
+
+``pegref.analysis.tempbench`` is the ``temp`` bench, run by signoff as a command bench once for each corner and sample::
+
+    .venv/bin/python -m pegref.analysis.tempbench benches/bandgap/powerup.sp benches/bandgap/temp_point.sp \
+        benches/bandgap/temp.sp benches/bandgap/temp_measure.sp --step 5 --post '...python -m pegref.analysis.temp ...'
+
+A single operating point of the bandgap at another temperature than its start needs gmin or source stepping, if it converges at all, while a ``dc temp`` sweep carries each point on to the next (design review, H11). So every stage is one ngspice run that starts from a ``.nodeset`` of the stage before it, through ``pegref.analysis.seeded`` (every stepping option in turn, the fallback off):
+
+1. seed: ``powerup.sp`` at the corner's temperature, as for every seeded bench;
+2. bridge: ``temp_point.sp`` at code 8, a ``dc temp`` from the corner's temperature to 27 C in equal steps of at most 5 C. ngspice passes a control variable into the ``dc`` line with six significant digits, so the step is one whose six digits add up to the span (4.1875 C from -40 C, -4.9 C from 125 C);
+3. search: ``temp_point.sp`` at 27 C at each code that the bisection asks for, each started from the bridge's last point;
+4. curve: ``temp.sp`` at the chosen code, two ``dc temp`` sweeps from 25 C, up to 125 C and down to -40 C, at ``--step`` (1, 2.5 or 5 C, each of which puts both ends and 25 C on the grid), written with ``wrdata``;
+5. join: the two halves must hold exactly the points of their grids and agree at 25 C within 10 uV; they are joined into one ascending curve and written as an ASCII raw file with the scale ``temp-sweep`` and the plot name of a dc sweep, so that ngspice's ``meas dc`` takes it;
+6. measure: ``temp_measure.sp`` loads that file, writes ``vecmax`` and ``vecmin`` of VREF to ``extrema.txt``, takes ``meas dc ... max`` and ``min`` from -40 to 125 C, finds VREF at both ends and at 27 C, prints ``drift_ppm`` only when both ends lie inside the box (a ``from``/``to`` past the curve makes a ``find at=`` fail, H12), and writes the curve again as a binary raw file;
+7. post: the numpy reduction above on that binary file.
+
+=====================  ==================================================================  ===================================
+figure                 what                                                                row
+=====================  ==================================================================  ===================================
+``drift_ppm``          (box max - box min) / (VREF at 27 C x 165 C) x 1e6, from ``meas``    drift, drift_mismatch
+``trim_code``          the code chosen at 27 C                                             printed
+``vref_trimmed_v``     VREF at 27 C at that code, V                                        printed
+=====================  ==================================================================  ===================================
+
+ngspice 45 keeps a ``meas`` result to seven significant digits, as its log prints it (``box_max_v`` reads 1.043636e+00 V where ``vecmax`` gives 1.043636214 V in the typical run of the bench), and ``drift_ppm`` is worked from those, so it differs from ``numpy_drift_ppm`` by up to about 0.006 ppm/C (8.1594 against 8.1622 ppm/C in that run). ``test_measure_deck_keeps_seven_digits`` pins this on a curve whose values have more digits. The extrema that the post command compares come from ``vecmax`` and ``vecmin``, printed with 12 digits.
+
+The driver exits non-zero, and prints no figure, when a stage fails under every stepping option, when a stage's output holds an ngspice line starting with ``Error``, when a figure it reads is missing, repeated or not a number, when the bridge or a search point does not end at 27 C or its branches part by more than 5 %, when a half of the curve is missing, garbled, off its grid or disagrees with the other at 25 C, or when the post command fails. It logs each stage's time and the number of analyses that needed gmin or source stepping on standard error, every line starting with ``tempbench:``.
+
+The trim search
+---------------
+
+``pegref.analysis.trim.bisect`` finds the code nearest the trim target with at most five operating points instead of 16. VREF rises with the code by construction (the taps lie in series on one branch), so a binary search over 0 to 16 finds the lowest code at or above the target; that code and the one below are the candidates, both always read, and of two equally near (within 1 nV) the lower is kept, as in ``choose``. Two codes read whose VREF do not rise with the code, or a value that is not finite, stop the search with an error, so a broken ladder voids the run rather than picking a code. The target is ``bandgap_trim_target_v`` of ``pegref/blocks/bandgap/trim_target.inc``, which the sizing run writes: VREF at 27 C at the fractional code where the typical design at 3.3 V has VREF equal at -40 and 125 C (zero slope over the box), linear between the taps around it. The production rule this stands for is a one-temperature trim to a fixed voltage, so every sample and corner is trimmed to the same target.
+
+Tests of the driver and the search
+----------------------------------
+
+``tests/test_tempbench.py`` (116 cases) and ``tests/test_trim_bisect.py`` (150 cases) pass.
+
+- The bridge step for every corner temperature holds six digits and reaches 27 C exactly; a single point at 27 C.
+- Printed figures: each name read once; a missing, repeated or garbled one and an ngspice error line fail.
+- The join: both halves at each of the three steps give one ascending curve; a short half, a point off the grid, halves that start apart at 25 C, and a missing, empty or garbled table fail.
+- The measure deck runs in ngspice 45 on curves of known shape: its drift matches a hand calculation from the curve's points at three peak positions (curves whose values are exact in seven digits), and on a curve with more digits it matches the hand calculation from the values rounded to seven digits, it writes the curve back unchanged, an interval that reaches past the curve (box to 150 C or from -45 C) prints no drift, and a missing vector or a missing curve file fails.
+- A step off the grid and a run outside signoff are refused.
+- The search, against the full scan with ``choose``, on rising ladders with the target below, above, between and on every tap, at ties within and just past 1 nV in both orders, with at most five reads; a falling or flat pair of codes read and a value that is not finite fail.
 
 Trim figures and trim choice
 ============================
@@ -165,4 +212,4 @@ Tests of the temperature curve and the trim
 - Every refused input listed above is tested, including truncated and padded files, headers with a wrong point or vector count, two plots and a scale of another analysis.
 - The trim choice is tested for the nearest code with the nearer code on either side, an exact tie, a decimal tie in both ladder directions, the tie tolerance at 1.2 and 0.8 times, targets past the ladder, and refused ladders. The figures are tested with the largest and smallest step at either end, with a reversed step at the start, middle and end, and on a falling ladder.
 
-We have not run either command on a bandgap curve, because the ``temp`` and ``trim`` benches do not exist yet.
+The ``temp`` and ``trim`` benches of the bandgap run both commands at every corner and, for ``temp``, over 40 mismatch samples (``doc/bandgap.rst``, Temperature and trim).

@@ -141,10 +141,82 @@ Power-down
 
 With EN low at fast_hot 1.65 V the plain operating point fails dynamic gmin, true gmin and source stepping (finding H15), while at 3.3 V it converges. The pd bench therefore sweeps VDDA from 3.3 V down past 1.65 V in 50 mV steps, each point starting from its neighbour, and reads the current at the corner's supply with ``meas ... at=``, so a supply outside the sweep fails the run. The fallback stays off, so every point of the sweep is a converged operating point.
 
+Temperature and trim
+--------------------
+
+The ``temp`` bench is the driver ``pegref.analysis.tempbench`` (``doc/analysis.rst``): it bridges the seeded block from the corner's temperature to 27 C by a ``dc temp`` sweep at code 8, bisects over the codes at 27 C for the one nearest the trim target, sweeps that code by ``dc temp`` from 25 C up to 125 C and down to -40 C in 5 C steps, and takes the extrema and the box in an ngspice control script. The trim target is VREF at 27 C at the fractional code where the typical design at 3.3 V has VREF equal at -40 and 125 C, 1.043164 V at code 6.80 in the sizing run (``doc/bandgap_sizing.txt``). Every corner and sample is trimmed to that one voltage, as a production trim at one temperature would be.
+
+The figures below are from ``signoff sim signoff/bandgap.toml temp --schematic --samples 0`` and ``... trim --schematic --samples 0`` on this tree, 26 December 2026.
+
+==========  ====  ===========  =========================  =========================  ==========  ===========
+corner      code  VREF 27 C    VREF max                   VREF min                   drift       numpy drift
+                  (V)          (V, at C)                  (V, at C)                  (ppm/C)     (ppm/C)
+==========  ====  ===========  =========================  =========================  ==========  ===========
+typical     7     1.0436039    1.0436362 at 40            1.0422307 at -40           8.159       8.162
+slow_cold   4     1.0425572    1.0425594 at 30            1.0410650 at 125           8.685       8.687
+fast_hot    8     1.0423554    1.0423568 at 30            1.0408059 at 125           9.018       9.018
+==========  ====  ===========  =========================  =========================  ==========  ===========
+
+drift is the row's figure, from the control script's ``meas``; numpy drift is the post command's, from the raw file. They differ by ngspice's seven-digit ``meas`` results (``doc/analysis.rst``). The script's and numpy's extrema agree to 0 uV at every corner (extrema_agreement, limit 1 uV), and the largest step between neighbouring points is 0.156 to 0.177 mV. The margin to the limit of 40 ppm/C is 31.0 ppm/C at worst (fast_hot), and every corner meets the project's target of 12 ppm/C, by 3.0 ppm/C at worst. slow_cold and fast_hot bend down from a top near 30 C, typical from 40 C.
+
+The drift of the typical run, worked by hand from its printed points: VREF at 27 C lies 0.4 of the way from 25 C (1.0435924415 V) to 30 C (1.0436177464 V), 1.0436025635 V. The box is 1.043636214 - 1.042230725 = 1.405489 mV, and 1.405489e-3 / (1.0436025635 x 165) x 1e6 = 8.1622 ppm/C, which is the numpy figure. With the extrema and VREF at 27 C rounded to seven digits, as ``meas`` keeps them, (1.043636 - 1.042231) / (1.043603 x 165) x 1e6 = 8.1594 ppm/C, the row's figure.
+
+At fast_hot the operating points at codes 12 and 10 each needed gmin or source stepping (three analyses each, 49 and 19 s) after their first Newton run failed, although each started from the bridge's converged point at code 8. The other corners needed none, and a run took 20 to 30 s at typical (finding B7).
+
+The 5 C step was checked once against finer ones at typical with ``benches/studies/temp_step.sh`` on the typical run's folder (``doc/studies/temp_step.txt``): the extrema at 5, 2.5 and 1 C lie within 0.07 uV of each other (VREF max 1.043636214, 1.043636213 and 1.043636279 V, the last at 39 C instead of 40 C; VREF min 1.042230722, 1.042230720 and 1.042230723 V at -40 C), and the drift is 8.15937 ppm/C at all three. The curve takes 4.8, 6.5 and 14.6 s of the run.
+
+Trim bench (VREF at each of the 16 codes at 27 C, one ngspice run of 16 operating points):
+
+==========  ===========  ===============  ===============
+corner      range (mV)   largest step     smallest step
+                         (mV)             (mV)
+==========  ===========  ===============  ===============
+typical     32.810       2.1873           2.1873
+slow_cold   32.813       2.1876           2.1876
+fast_hot    32.805       2.2286           2.1455
+==========  ===========  ===============  ===============
+
+The margins are 2.81 mV to the range's 30 mV, 0.271 mV to the step's 2.5 mV and 1.95 mV to the monotonic row's 0.2 mV. At fast_hot 27 C the steps spread by 4 %: the block has operating points about 40 uV apart at one code there, and which one Newton lands on depends on where it starts (finding B7, whose cause is open).
+
+Drift over 40 mismatch samples
+------------------------------
+
+``signoff sim signoff/bandgap.toml temp --schematic --corner typical --samples 40`` on this tree, 26 December 2026 (the run the drift_mismatch row repeats): drift 7.52 to 37.47 ppm/C (sigma 5.46), codes 0 to 15, worst sample 7 at code 4. That meets the limit of 40 ppm/C with 2.53 ppm/C of margin, and misses the project's target of 12 ppm/C in 21 of the 40 samples.
+
+A one-temperature trim sets VREF at 27 C, not the slope. A sample's error in the slope comes from every term that shifts VREF by a voltage that does not scale with absolute temperature, since the trim cancels it by moving the PTAT part. From each sample's curve and its nodes at 27 C at the chosen code, we took the error of the zero-slope VREF (VREF at 27 C minus 288 C times the box slope, from the code steps of 2.19 mV and 7.6 uV/C) against the target, and fitted it to the amplifier's offset x - y (script not committed; the figures below are from that fit on the run above):
+
+- amplifier offset: the zero-slope VREF moves by -5.7 times x - y. x - y has a sigma of 0.50 mV over the samples (the pair is sized for 0.48 mV; with the load mirror at 8 units, run 3 below, it fell to 0.47 mV), so this term has a sigma of 2.8 mV. Sample 7 holds -1.16 mV, the largest.
+- the rest (HBT and resistor mismatch of the core, not split further): a sigma of 1.9 mV.
+- together a sigma of 3.4 mV. In this run a sample reaches 12 ppm/C at a box slope of about 9 uV/C (9.5 uV/C read 12.25 ppm/C, 8.3 uV/C 11.38 ppm/C), which is 2.6 mV of this error, so about half the samples miss the target, as the run shows. Meeting it at every sample (3 sigma) would take a sigma near 0.87 mV, a quarter of today's, which no area within the plan gives; a second trim temperature or a chopped amplifier would.
+
+Attempts on the same 40 samples (seeds) at typical, each a full temp run:
+
+======  ====================================================================  ==============  ==========
+run     design                                                                worst drift     sigma
+                                                                              (ppm/C)         (ppm/C)
+======  ====================================================================  ==============  ==========
+1       trim target at the code of zero slope from 17 to 37 C (1.042097 V)   44.86 (fail)    not kept
+2       target at zero slope over -40 to 125 C (1.043164 V), the design      37.47           5.46
+3       as 2, load mirror 8 units a device, second stage kept at 4 units     27.47           4.48
+4       as 2, load mirror 8 units, second stage 16 units, RZ and Miller kept 30.10           5.04
+======  ====================================================================  ==============  ==========
+
+Run 1 was the bench's first run; VREF bends down at both ends, so zero slope at 27 C sits below the best box, and it left every sample about half a code short (code 6.31 against 6.80 at typical). The sizing code now sets the target from the box (``BOX_C`` in ``pegref/blocks/bandgap/sizing.py``). Runs 3 and 4 changed ``LOAD_UNITS`` and ``SECOND_STAGE_UNITS`` in a copy of the tree and are not committed. Run 3 has the load at a quarter of the second stage's current density, which moves VREF by 0.8 mV at typical and 2.2 mV at fast_hot 1.65 V in its sizing run. Run 4 matches the densities; its loop bench read 73.7 to 86.4 degrees with RZ and the Miller capacitor of the design, but the sizing code's rule for RZ (1.6 / gm6, 10 units with the fourfold gm6) gave 32 degrees at two Miller units, its sizing run had not finished after 35 minutes and was stopped, and with the upper sources also at 4 units the sizing's loop run failed at typical 3.3 V. So that design would need its loop sized again. Neither reaches the target, so the block keeps the smaller design of run 2.
+
+Faults of the temp bench
+------------------------
+
+Four faults guard the temp bench, each a patch in ``tests/cases/faults/`` that signoff plants in a copy of the project. In ``signoff run signoff/bandgap.toml --only faults`` on this tree, 26 December 2026:
+
+- ``hbt_ratio_halved`` (Q2 with 48 instances in the cell matrix, R1, R2 and the trim target kept) read 257.6 to 292.3 ppm/C on the schematic item of drift, caught.
+- ``extrema_swapped`` (maximum and minimum exchanged in the numpy reduction) read 1405.5 to 1551.0 uV on the schematic item of extrema_agreement, caught.
+- ``measure_out_of_interval`` (the box up to 150 C) and ``missing_vector`` (the upper half reading ``v(xdut.t51)``) voided every run, with ngspice's "find(AT) : out of interval" and "RHS ... invalid". signoff takes a void run for no catch (finding B10), so both now run an own test of the patched deck as their command (``tests/test_temp_faults.py``), and their catch on drift stays on ``signoff/pending``.
+
 What is open
 ------------
 
-- Every row waits for the layout of step 5, and the temperature and trim rows for the temp and trim benches.
+- Every row waits for the layout of step 5.
+- drift_mismatch has 2.53 ppm/C of margin on the schematic, so the rows after extraction (step 5) may cross the limit; the project's target of 12 ppm/C is missed in 21 of 40 samples (``signoff/pending``).
 - supply_rejection_mismatch, above.
 - The loop bench's seed holds the loop with a 5 pF bench capacitor from o1 to LPO (see below), so a loop that rings on its own still seeds. The sizing run's own seeds have no such capacitor.
 
@@ -159,7 +231,7 @@ ngspice 45 finds no operating point of this block from its default guess. Two th
 The fixes, each from runs on this tree on 25 December 2026:
 
 - The dummies are drawn but not netlisted (``pegref/primitives/npn_array.py``). Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. ``signoff run signoff/primitives.toml`` still passes LVS on every cell without them in the schematic, and the matching check counts them in the extracted netlist, where they remain.
-- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran. The psr bench takes ``--source-first``, which moves ``gminsteps=0`` (source stepping alone) to the front, because at fast_hot 1.65 V every mismatch sample's operating point failed Newton with a NaN in the HBT temperature limiting, then dynamic and true gmin stepping, before source stepping converged. The other benches keep the default order. In a bandgap run of 26 December 2026 with ``--source-first`` on every seeded bench, the startup bench's operating point at fast_hot 3.3 V landed 11.6 uV from the one that gmin stepping finds, and its run from off read 0.079 mV of error against 0.0005 mV, so the two solving paths disagree there by more than the tolerance suggests (finding B6).
+- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran. The psr bench takes ``--source-first``, which moves ``gminsteps=0`` (source stepping alone) to the front, because at fast_hot 1.65 V every mismatch sample's operating point failed Newton with a NaN in the HBT temperature limiting, then dynamic and true gmin stepping, before source stepping converged. The trim bench takes it too: at fast_hot 27 C, where Newton misses some codes (finding B7), its run took 413 s with gmin stepping tried first and 148 s with source stepping first, and printed the same figures to the last digit. The other benches keep the default order. In a bandgap run of 26 December 2026 with ``--source-first`` on every seeded bench, the startup bench's operating point at fast_hot 3.3 V landed 11.6 uV from the one that gmin stepping finds, and its run from off read 0.079 mV of error against 0.0005 mV, so the two solving paths disagree there by more than the tolerance suggests (finding B6).
 - The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
 - The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
 

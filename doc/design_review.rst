@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B6). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B10). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
 Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, with the benches of ``benches/bandgap/`` on the schematic.
 
@@ -26,12 +26,12 @@ First review
      - drift_mismatch over 40 samples: a one-temperature trim turns amplifier offset into slope, about 20 ppm/C per mV at R2/R1 = 6.7, and a 10/2 input pair has about 2.4 mV sigma.
      - high
      - N = 24 (R2/R1 near 4.7), an offset budget of 0.5 mV sigma (about 200 um2 per input device), pair_offset_mismatch at 3 mV (3 sigma), and a 40-sample drift run on the schematic before layout.
-     - pair_offset_mismatch in the primitives run: 2.24 mV at 3 sigma on ``pair_bg``, but its sigma of 0.76 mV is above the 0.5 mV budget (S1 below). Step 4 (schematic drift_mismatch) and step 5 (drift_mismatch after extraction), pending.
+     - pair_offset_mismatch in the primitives run: 2.24 mV at 3 sigma on ``pair_bg``, but its sigma of 0.76 mV is above the 0.5 mV budget (S1 below). drift_mismatch on the schematic: at most 37.47 ppm/C over 40 samples at typical (limit 40), with the amplifier offset x - y at 0.50 mV sigma moving the zero-slope VREF by -5.7 times itself (doc/bandgap.rst, Drift over 40 mismatch samples). The project's target of 12 ppm/C is missed in 21 of 40 samples, pending. drift_mismatch after extraction comes in step 5, pending.
    * - F3
      - A lift resistor in each branch turns a 1 % mirror mismatch into 2.7 mV of offset, about 57 ppm/C after trim.
      - high
      - One lift resistor RL under both BJTs, so the term falls to VT times the mismatch.
-     - Steps 4 and 5: drift_mismatch and the untrimmed_spread stretch row, pending.
+     - drift_mismatch on the schematic (F2). The mismatch terms other than the amplifier's offset add 1.9 mV sigma to the zero-slope VREF, not split further. Step 5 and the untrimmed_spread stretch row, pending.
    * - F4
      - The trim rows read VREF at 27 C and were voided at the extreme corners. At 27 C, 0.5 kohm taps gave 29.2 to 30 mV of range against the 30 mV minimum.
      - high
@@ -151,7 +151,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - R2 = 4.7 R1 was the whole ladder, which put zero slope outside the trim range.
      - medium
      - The sizing code sets R2 from the simulated slopes (zero slope at 4.571 R1, the middle tap at 4.608 R1).
-     - drift, drift_mismatch and the trim rows, whose temp and trim benches come next (issue 9), pending. The sizing run puts zero slope at code 6.35 at typical.
+     - drift on the schematic: 8.16 to 9.02 ppm/C at the three corners at codes 7, 4 and 8 (limit 40), and the trim rows: 32.81 mV of range and steps of 2.146 to 2.229 mV. The sizing run puts zero slope over -40 to 125 C at code 6.80 at typical. The rows wait for the layout, pending.
    * - H4
      - Five branches near 4 uA drew 37.8 uA at fast_hot and 3.3 V.
      - medium
@@ -161,7 +161,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - Sweeps hopped between operating points.
      - high
      - The sweeps are continuations from a seeded first point, and the vdda and temp post commands fail a curve that is not smooth.
-     - line_change: at most 0.0118 mV in the bandgap run of 26 December 2026, with the largest step between neighbouring points 0.0002 mV. The temp bench's smoothness figure comes with the bench, pending.
+     - line_change: at most 0.0118 mV in the bandgap run of 26 December 2026, with the largest step between neighbouring points 0.0002 mV. The temp curve: largest step 0.156 to 0.177 mV at the three corners and 0.144 to 0.319 mV over 40 samples, every curve accepted by the hop rules.
    * - H6
      - Without a nulling resistor, 3.75 pF gave 42 degrees.
      - medium
@@ -181,12 +181,12 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - 0.55 kohm taps gave 25 mV of range at 3 uA.
      - medium
      - Taps of 0.026 R1 (3.88 um wide segments, 719 ohm).
-     - trim_range and trim_step, with the trim bench, pending. The sizing table gives 2.19 mV steps and 32.8 mV of range.
+     - trim_range and trim_step on the schematic: at least 32.805 mV of range and at most 2.229 mV a step (fast_hot), limits 30 and 2.5 mV. The rows wait for the layout, pending.
    * - H10
      - Sweeps accepted points that are no solution, and the sketches needed self-heating off and rshunt.
      - high
      - A point counts only where branch 1 and branch 3 agree within 5 %, the fallback is off, no rshunt, self-heating at the kit's default.
-     - The vdda post command's point checks in line_change (above). The temp bench's point checks (``pegref/analysis/temp.py`` and its tests) are written; the bench is pending.
+     - The vdda post command's point checks in line_change (above), and the temp post command's point checks on every curve of the temp runs: branch 1 and branch 3 at most 0.2 % apart at typical.
    * - H11
      - A failed operating point came back as an unsettled transient state.
      - high
@@ -196,7 +196,7 @@ Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngs
      - A measure interval past the sweep was clipped without a word.
      - high
      - The temp bench pins each interval with ``find ... at=`` at both ends.
-     - The fault measure_out_of_interval, with the temp bench, pending.
+     - The fault measure_out_of_interval (the box to 150 C): the ``find at=150`` fails and no drift is printed, so the run is void. signoff takes a void run for no catch (finding B10), so the fault is caught by its own command, a test of the patched measure deck (``tests/test_temp_faults.py``), and its catch on drift stays pending with a 'tool:' reason.
 
 Review of the bandgap schematic and of the layout plan (H13 to H17, L1 to L5)
 -----------------------------------------------------------------------------
@@ -266,7 +266,7 @@ The review of the schematic as built gave H13 to H16, a chain of operating point
 Findings while building the bandgap on the schematic
 ----------------------------------------------------
 
-These came up in step 4, from runs on this tree on 25 December 2026.
+These came up in step 4, from runs on this tree on 25 and 26 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,26 @@ These came up in step 4, from runs on this tree on 25 December 2026.
      - medium
      - Only the psr bench takes source stepping first (``--source-first``), where every mismatch sample at fast_hot 1.65 V reached source stepping anyway after gmin stepping had failed. Why two solving paths land 11.6 uV apart at reltol 1e-5 is open.
      - supply_rejection_mismatch and the startup rows in the bandgap run, which keep their figures of the default order.
+   * - B7
+     - A single operating point at 27 C, started from a converged point of the same block at another code, failed Newton at fast_hot: codes 12 and 10 needed gmin or source stepping (49 and 19 s), and the trim bench at fast_hot stepped through its codes for 413 s where typical takes 30 s. From the corner's temperature to 27 C a single operating point needs stepping too, while a ``dc temp`` sweep carries each point on to the next without it. A study that sweeps the code by one source (``benches/studies/trim_code_sweep.sp``, ``doc/studies/trim_code_sweep.txt``) at fast_hot 27 C stopped at code 12 going up from 8, while going down from 8 it ran, but its code 8 read 1.0423138 V against 1.0423554 V going up, 41.6 uV apart, and codes 7 and 3 sit about 41 uV above the even ladder. The trim bench's uneven steps at fast_hot (2.1455 and 2.2286 mV against 2.1873 mV at typical) show the same. So at that corner the block has operating points some 40 uV apart at one code; where that comes from (the pass tree's unselected nodes, which only off switches hold, are one candidate) we have not looked into.
+     - medium
+     - The temp bench bridges from the corner's temperature to 27 C by a ``dc temp`` sweep in steps of at most 5 C, and bisects over the codes (at most five operating points, not 16), each from the bridge's point. Each stage still falls back on the stepping options of the seeded driver, and the log counts them. Why a change of code at fast_hot throws Newton off, and which of the two points is the block's, is open; 40 uV is under 2 % of a trim step, and the trim rows hold.
+     - drift at the three corners in the temp runs, and the stepping counts in each run's log.
+   * - B8
+     - The trim target first lay at the code where VREF has zero slope at 27 C (from 17 to 37 C). VREF bends down at both ends of -40 to 125 C, so that point lies about 1.1 mV below the best box, every sample was trimmed about half a code short (code 6.31 against 6.80 at typical), and drift_mismatch read 44.86 ppm/C at worst over 40 samples, past the limit of 40.
+     - high
+     - The sizing code sets the target at the fractional code where the typical design has VREF equal at -40 and 125 C (zero slope over the box), 1.043164 V at code 6.80, and writes it to ``pegref/blocks/bandgap/trim_target.inc``.
+     - drift_mismatch on the schematic: 37.47 ppm/C at worst (F2), and ``tests/test_bandgap_sizing.py`` for the target's interpolation.
+   * - B9
+     - ngspice 45 keeps a ``meas`` result to seven significant digits, so a drift worked from ``meas`` results in a control script differs from the full values by up to about 0.006 ppm/C (8.1594 against 8.1622 ppm/C at typical).
+     - low
+     - The drift rows read the control script's figure; the numpy reduction prints its own beside it, and the extrema it compares come from ``vecmax`` and ``vecmin``, printed with 12 digits.
+     - ``test_measure_deck_keeps_seven_digits`` in ``tests/test_tempbench.py``.
+   * - B10
+     - The faults measure_out_of_interval and missing_vector must fail drift, but each leaves the temp bench no figure to print (a ``find`` past the curve and a vector of a node that does not exist are ngspice errors), so every run under them is void. signoff takes a void run for no catch and reported "no item of spec:drift/schematic went from pass to fail" for both.
+     - medium
+     - The bench is not changed to print a figure it cannot measure. Each fault runs an own test of the patched deck as its command (``tests/test_temp_faults.py``, on a stand-in circuit of resistors and diodes), which passes on a clean copy and fails under the patch.
+     - The faults check of the bandgap run, and the 'tool:' rows of both faults on ``signoff/pending``.
 
 Findings while building the rppd array and the own checks
 ---------------------------------------------------------

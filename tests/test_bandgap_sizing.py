@@ -168,3 +168,34 @@ def test_rppd_facts_agree_with_the_kit_terms():
     assert found["unit_ohm"] == pytest.approx(make("rppd_array", "rppd_bandgap", {
         "width_um": 1.0, "length_um": 10.5, "trim_width_um": 3.88, "taps": 16, "ladder": "R2",
         "groups": {"R1": 10, "R2": 44}}).unit_ohm(), rel=0.01)
+
+
+# TRIM TARGET
+TAPS_V = [1.0283 + 0.0021873 * tap for tap in range(16)]
+
+
+@pytest.mark.parametrize("code, expected", ((0.0, TAPS_V[0]), (6.311, TAPS_V[6] + 0.311 * 0.0021873),
+                                            (14.5, (TAPS_V[14] + TAPS_V[15]) / 2), (15.0, TAPS_V[15])))
+def test_trim_target_between_taps(code, expected):
+    assert sizing.trim_target(TAPS_V, code) == pytest.approx(expected, abs=1e-12)
+
+
+def test_trim_target_reads_the_taps_in_order():
+    taps = list(TAPS_V)
+    taps[7] += 1e-3  # a tap off the line moves only the codes beside it
+    assert sizing.trim_target(taps, 6.5) == pytest.approx((TAPS_V[6] + TAPS_V[7] + 1e-3) / 2, abs=1e-12)
+    assert sizing.trim_target(taps, 5.5) == pytest.approx((TAPS_V[5] + TAPS_V[6]) / 2, abs=1e-12)
+
+
+@pytest.mark.parametrize("code", (-0.01, 15.01))
+def test_trim_target_outside_the_taps_fails(code):
+    with pytest.raises(sizing.SizingError, match="no trim target"):
+        sizing.trim_target(TAPS_V, code)
+
+
+def test_trim_target_file(tmp_path):
+    path = sizing.write_trim_target({"zero_slope_code": 7.0, "trim_target_v": 1.0436}, tmp_path / "t.inc")
+    text = path.read_text()
+    assert ".param bandgap_trim_target_v = 1.0436\n" in text
+    assert ".csparam bandgap_trim_target_v = {bandgap_trim_target_v}\n" in text
+    assert text.startswith("* Written by python -m pegref.blocks.bandgap.sizing")

@@ -119,14 +119,14 @@ def test_sweep_deck(sweep_run, capsys):
     raw, extrema = sweep_run
     code, out, err = post(capsys, raw, extrema)
     assert code == 0, err
-    assert list(figures(out)) == ["drift_ppm", "numpy_gap_uv", "largest_step_mv"]
+    assert list(figures(out)) == ["numpy_drift_ppm", "numpy_gap_uv", "largest_step_mv"]
     names, columns = parse_raw(raw.read_bytes())
     assert names == ["temp-sweep", "vref", "i1r1", "i3r1"]
     x, vref = columns["temp-sweep"], columns["vref"]
     assert len(x) == 166 and x[0] == -40 and x[-1] == 125
     vref_27 = vref[numpy.flatnonzero(x == 27)[0]]
     found = figures(out)
-    assert found["drift_ppm"] == pytest.approx(drift(vref.max(), vref.min(), vref_27), abs=1e-4)
+    assert found["numpy_drift_ppm"] == pytest.approx(drift(vref.max(), vref.min(), vref_27), abs=1e-4)
     assert found["numpy_gap_uv"] == pytest.approx(0, abs=1e-3)
     assert found["largest_step_mv"] == pytest.approx(numpy.abs(numpy.diff(vref)).max() * 1e3, abs=1e-4)
     assert "a point of the curve" in err
@@ -143,7 +143,7 @@ def test_chain_deck(chain_run, capsys):
     assert len(x) == 34
     vref_27 = vref[13] + (vref[14] - vref[13]) * 2 / 5
     assert (x[13], x[14]) == (25, 30)
-    assert figures(out)["drift_ppm"] == pytest.approx(drift(vref.max(), vref.min(), vref_27), abs=1e-4)
+    assert figures(out)["numpy_drift_ppm"] == pytest.approx(drift(vref.max(), vref.min(), vref_27), abs=1e-4)
     assert "linear between 25 and 30 C" in err
 
 
@@ -196,7 +196,7 @@ def test_drift_by_hand(tmp_path, capsys):
                         extrema=extrema_text(1.1995874, 1.1964920))
     code, out, err = post(capsys, raw, extrema)
     assert code == 0, err
-    assert figures(out)["drift_ppm"] == pytest.approx(15.6388, abs=1e-4)
+    assert figures(out)["numpy_drift_ppm"] == pytest.approx(15.6388, abs=1e-4)
     assert figures(out)["numpy_gap_uv"] == pytest.approx(0, abs=1e-4)
 
 
@@ -233,8 +233,8 @@ def test_extrema_of_skewed_curves(tmp_path, capsys, name, order):
     assert code == 0, err
     found = figures(out)
     vref_27 = shape(25.0) + (shape(30.0) - shape(25.0)) * 2 / 5  # 27 C lies between grid points
-    assert found["drift_ppm"] == pytest.approx(drift(vref_max, vref_min, vref_27), abs=1e-4)
-    assert found["drift_ppm"] > 0
+    assert found["numpy_drift_ppm"] == pytest.approx(drift(vref_max, vref_min, vref_27), abs=1e-4)
+    assert found["numpy_drift_ppm"] > 0
     assert found["numpy_gap_uv"] == pytest.approx(0, abs=1e-4)
     assert f"at {coldest:g} C to {vref_max:.9f} V at {hottest:g} C" in err
 
@@ -268,7 +268,7 @@ def test_points_past_the_interval_are_left_out(tmp_path, capsys):
     code, out, err = post(capsys, raw, extrema)
     assert code == 0, err
     expected = drift(1.19 + 20e-6 * 165, 1.19, 1.19 + 20e-6 * 67)
-    assert figures(out)["drift_ppm"] == pytest.approx(expected, abs=1e-4)
+    assert figures(out)["numpy_drift_ppm"] == pytest.approx(expected, abs=1e-4)
     assert "42 points of temp-sweep from -60 to 145 C" in err
 
 
@@ -541,7 +541,7 @@ def command(*arguments):
 def test_command_on_the_sweep_deck(sweep_run):
     done = command(*map(str, sweep_run))
     assert done.returncode == 0, done.stderr
-    assert list(figures(done.stdout)) == ["drift_ppm", "numpy_gap_uv", "largest_step_mv"]
+    assert list(figures(done.stdout)) == ["numpy_drift_ppm", "numpy_gap_uv", "largest_step_mv"]
 
 
 @pytest.mark.parametrize("which", ["raw", "extrema"])

@@ -58,13 +58,16 @@ def compose(title, includes, body):
     return "\n".join([title, *(f".include {path}" for path in includes), *body]) + "\n"
 
 
-def seed_nodes(path, last=False):
+def seed_nodes(path, last=False, scale="time"):
     """Node voltages of a wrdata table written with wr_vecnames and wr_singlescale, averaged over its time span,
     or those of its last point.
 
     A settled seed reads its last point. A loop that rings, as with a shrunk Miller capacitor, reads near the
     middle of its swing, from where Newton still reaches the operating point. Device-internal nodes (names with #)
-    and branch currents are left out, since ngspice creates those after it reads the .nodeset lines."""
+    and branch currents are left out, since ngspice creates those after it reads the .nodeset lines.
+
+    The scale is time for a transient; a dc sweep's table (scale temp-sweep, say) is read at its last point only,
+    since an average over a sweep is no state of the circuit."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SeedError(f"no seed table {path}")
@@ -72,11 +75,13 @@ def seed_nodes(path, last=False):
     if len(rows) < 2:
         raise SeedError(f"{path} holds no point")
     names = rows[0]
-    if names[0] != "time":
-        raise SeedError(f"{path} does not start with the time scale (wr_vecnames unset, or no transient)")
+    if names[0] != scale:
+        raise SeedError(f"{path} does not start with the {scale} scale (wr_vecnames unset, or another analysis)")
+    if scale != "time" and not last:
+        raise SeedError(f"{path} is a {scale} table, which is read at its last point only")
     # wrdata's "all" writes the scale once more as a vector; a copy before every vector means wr_singlescale was unset
-    if names.count("time") > 2:
-        raise SeedError(f"{path} repeats the time scale {names.count('time')} times (wr_singlescale unset?)")
+    if names.count(scale) > 2:
+        raise SeedError(f"{path} repeats the {scale} scale {names.count(scale)} times (wr_singlescale unset?)")
     table = []
     for number, row in enumerate(rows[1:], start=2):
         if len(row) != len(names):
@@ -93,12 +98,12 @@ def seed_nodes(path, last=False):
         table.append(values)
 
     times = [values[0] for values in table]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+    if scale == "time" and any(later <= earlier for earlier, later in zip(times, times[1:])):
         raise SeedError(f"{path}: the time column does not rise")
     span = times[-1] - times[0]
     nodes = {}
     for column, name in enumerate(names[1:], start=1):
-        if "#" in name or name == "time":
+        if "#" in name or name == scale:
             continue
         if last:
             value = table[-1][column]
@@ -131,6 +136,52 @@ def run(deck, folder, log):
     return output
 
 
+def environment():
+    """The run folder and the header and netlist includes that signoff gives a command bench."""
+    found = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
+    missing = [name for name, value in found.items() if not value]
+    if missing:
+        raise SeedError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
+    return pathlib.Path(found["DIR"]), [found["HEADER"], found["NETLIST"]]
+
+
+def seed(deck, folder, includes):
+    """Run the seed deck and write seed.inc (its mean) and seed_last.inc (its last point) in the run folder."""
+    title, body = read_deck(deck)
+    seed_deck = folder / "seed.sp"
+    seed_deck.write_text(compose(title, includes, body))
+    table = folder / SEED_TABLE
+    table.unlink(missing_ok=True)
+    run(seed_deck, folder, folder / "seed.log")
+    nodes = seed_nodes(table)
+    (folder / "seed.inc").write_text("\n".join(nodeset_lines(nodes)) + "\n")
+    (folder / "seed_last.inc").write_text("\n".join(nodeset_lines(seed_nodes(table, last=True))) + "\n")
+    print(f"seeded: {len(nodes)} node voltages from {deck}", file=sys.stderr)
+
+
+def attempt(deck, folder, includes, starts, stem, source_first=False, lines=()):
+    """Run a deck from each start (a name and its .nodeset file) under each stepping option in turn, and return
+    the output of the first run in which no analysis failed. lines go before the deck's body (parameters that a
+    driver sets). The decks and logs are stem1.sp, stem1.log and so on."""
+    title, body = read_deck(deck)
+    failures = []
+    order = [ATTEMPTS[-1], *ATTEMPTS[:-1]] if source_first else ATTEMPTS
+    attempts = [(options, start) for options in order for start in starts]
+    for number, (options, start) in enumerate(attempts, start=1):
+        bench_deck = folder / f"{stem}{number}.sp"
+        bench_deck.write_text(compose(title, [*includes, str(starts[start])],
+                                      [f".option {options}", *lines, *body]))
+        try:
+            output = run(bench_deck, folder, folder / f"{stem}{number}.log")
+        except SeedError as error:
+            failures.append(str(error))
+            print(f"seeded: {stem} attempt {number} ({options}, {start} seed) failed: {error}", file=sys.stderr)
+            continue
+        print(f"seeded: {stem} attempt {number} ({options}, {start} seed) ran", file=sys.stderr)
+        return output
+    raise SeedError(f"every attempt failed ({deck}): {'; '.join(failures)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m pegref.analysis.seeded", description=__doc__.splitlines()[0])
     parser.add_argument("seed", help="deck that settles the block and writes seed.dat")
@@ -143,44 +194,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        environment = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
-        missing = [name for name, value in environment.items() if not value]
-        if missing:
-            raise SeedError(f"not run by signoff: SIGNOFF_{', SIGNOFF_'.join(missing)} unset")
-        folder = pathlib.Path(environment["DIR"])
-        includes = [environment["HEADER"], environment["NETLIST"]]
-
-        # SEED
-        title, body = read_deck(args.seed)
-        seed_deck = folder / "seed.sp"
-        seed_deck.write_text(compose(title, includes, body))
-        table = folder / SEED_TABLE
-        table.unlink(missing_ok=True)
-        run(seed_deck, folder, folder / "seed.log")
-        nodes = seed_nodes(table)
-        (folder / "seed.inc").write_text("\n".join(nodeset_lines(nodes)) + "\n")
-        (folder / "seed_last.inc").write_text("\n".join(nodeset_lines(seed_nodes(table, last=True))) + "\n")
-        print(f"seeded: {len(nodes)} node voltages from {args.seed}", file=sys.stderr)
+        folder, includes = environment()
+        seed(args.seed, folder, includes)
 
         # BENCH
-        title, body = read_deck(args.bench)
-        failures = []
-        order = [ATTEMPTS[-1], *ATTEMPTS[:-1]] if args.source_first else ATTEMPTS
-        attempts = [(options, start) for options in order for start in ("mean", "last")]
-        for number, (options, start) in enumerate(attempts, start=1):
-            seed_file = folder / ("seed.inc" if start == "mean" else "seed_last.inc")
-            bench_deck = folder / f"bench{number}.sp"
-            bench_deck.write_text(compose(title, [*includes, str(seed_file)], [f".option {options}", *body]))
-            try:
-                output = run(bench_deck, folder, folder / f"bench{number}.log")
-            except SeedError as error:
-                failures.append(str(error))
-                print(f"seeded: attempt {number} ({options}, {start} seed) failed: {error}", file=sys.stderr)
-                continue
-            print(f"seeded: attempt {number} ({options}, {start} seed) ran", file=sys.stderr)
-            break
-        else:
-            raise SeedError(f"every attempt failed: {'; '.join(failures)}")
+        starts = {"mean": folder / "seed.inc", "last": folder / "seed_last.inc"}
+        output = attempt(args.bench, folder, includes, starts, "bench", source_first=args.source_first)
     except SeedError as error:
         print(f"seeded: {error}", file=sys.stderr)
         return 1

@@ -136,7 +136,7 @@ def judge(raw_path, extrema_path):
         f"control script's extrema {control_min:.9f} and {control_max:.9f} V",
         f"VREF at {REFERENCE_C:g} C {vref_reference:.9f} V, {found}",
     ]
-    figures = [("drift_ppm", drift), ("numpy_gap_uv", gap), ("largest_step_mv", result.largest_step_mv)]
+    figures = [("numpy_drift_ppm", drift), ("numpy_gap_uv", gap), ("largest_step_mv", result.largest_step_mv)]
     return result, figures, detail
 
 

@@ -96,6 +96,45 @@ def choose(vref, target, monotonic=False):
     return int(numpy.flatnonzero(distance <= distance.min() + TIE_V)[0])
 
 
+def bisect(read, target):
+    """The code nearest the target and the VREF of every code read, from at most five readings.
+
+    read(code) returns VREF at that code. VREF rises with the code by construction (the taps lie in series on one
+    branch), so a binary search finds the lowest code at or above the target, and that code and the one below it
+    are the candidates; of two equally near (within TIE_V) the lower is kept. Both candidates are always among the
+    codes read. Two codes read whose VREF do not rise with the code, or a value that is not finite, are refused.
+    """
+    if not numpy.isfinite(target):
+        raise TrimError("the target is not finite")
+    seen = {}
+
+    def value(code):
+        if code not in seen:
+            found = float(read(code))
+            if not numpy.isfinite(found):
+                raise TrimError(f"code {code} reads {found}, not a finite VREF")
+            for other, earlier in seen.items():
+                if (found - earlier) * (code - other) <= 0:
+                    low, high = sorted(((other, earlier), (code, found)))
+                    raise TrimError(f"VREF does not rise with the code: code {low[0]} reads {low[1]:.6f} V and "
+                                    f"code {high[0]} reads {high[1]:.6f} V")
+            seen[code] = found
+        return seen[code]
+
+    low, high = 0, CODES
+    while low < high:
+        middle = (low + high) // 2
+        if value(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [code for code in (low - 1, low) if 0 <= code < CODES]
+    distance = {code: abs(value(code) - target) for code in candidates}
+    nearest = min(distance.values())
+    code = min(code for code in candidates if distance[code] <= nearest + TIE_V)
+    return code, dict(sorted(seen.items()))
+
+
 # FIGURES
 def figures(vref):
     """range_mv (code 15 minus code 0) and the largest and smallest step between neighbouring codes, in mV.

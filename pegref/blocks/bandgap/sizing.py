@@ -21,6 +21,7 @@ MODELS = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models"
 LIMITS = ROOT / "signoff" / "bandgap.limits.toml"
 PARAMETERS = pathlib.Path(__file__).with_name("parameters.py")
 RATIOS = pathlib.Path(__file__).with_name("drawn_ratios.inc")
+TRIM_TARGET = pathlib.Path(__file__).with_name("trim_target.inc")
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 
 # PLAN
@@ -46,6 +47,7 @@ SUPPLY_CURRENT_TARGET_UA = 30.0
 FORCED_AGREEMENT_MV = 1.0
 SETTLING_MV = 10.0  # at 50 us after release
 ZERO_SLOPE_CODES = (4.0, 12.0)
+BOX_C = (-40, 125)  # the drift rows' box
 TAIL_HEADROOM_MIN_V = 0.1
 
 # UNIT SIZES OF THE CELLS
@@ -55,6 +57,9 @@ MIRROR_PMOS = (4.0, 8.0)  # w, l of every upper-bus, load, beta-multiplier and s
 MIRROR_NMOS = (4.0, 10.0)
 WEAK_PMOS = (0.3, 10.0)
 WEAK_STACK = 9  # with the injector, ten units: two rows keep every device near a tie
+UPPER_UNITS = 2  # units a device of mirror_bg_pmos (MP1, MP2, MP3, MPI)
+LOAD_UNITS = 2  # units a device of mirror_load_pmos
+SECOND_STAGE_UNITS = 2 * LOAD_UNITS  # twice the load current at the load's current density: no systematic offset
 PASS_SWITCH = (1.0, 0.4)
 PAIR_UNIT = (6.0, 5.0, 2)  # w, l, ng
 MILLER_UNIT_UM = 30.0
@@ -251,7 +256,7 @@ def size(facts, amplifier=None):
     margin = (f"fewest units with {PHASE_MARGIN_TARGET:g} deg at every point, worst {amplifier['worst_margin_deg']:.1f} deg"
               if "worst_margin_deg" in amplifier else "as drawn")
     table.append(("Miller capacitor", f"{miller_pf:.2f} pF ({miller_units} units of {MILLER_UNIT_UM} um)", margin))
-    table.append(("second stage", f"4 units of {MIRROR_PMOS[0]} x {MIRROR_PMOS[1]} um",
+    table.append(("second stage", f"{SECOND_STAGE_UNITS} units of {MIRROR_PMOS[0]} x {MIRROR_PMOS[1]} um",
                   "the load's current density at the SINK current (2 x BN), so no systematic offset"))
     table.append(("start-up", f"sense unit on the bus against a BN unit, injector {WEAK_PMOS[0]} x {WEAK_PMOS[1]} um",
                   f"bias start-up pulled up by {WEAK_STACK} weak units in series"))
@@ -272,12 +277,13 @@ def size(facts, amplifier=None):
             "ladder": "R2", "groups": {"R1": r1_units, "R2": r2_units, "RL": rl_units, "RB": rb_units,
                                        "RZ": rz_units}}),
         "mirror_bg_pmos": ("mos_mirror", {
-            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": 2, "reference": "MP1", "gate": "BUS",
+            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": UPPER_UNITS, "reference": "MP1", "gate": "BUS",
             "outputs": {"MP2": 1, "MP3": 1, "MPI": 1}}),
         "mirror_bm_pmos": ("mos_mirror", {
             "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": 2, "reference": "PD", "outputs": {"PO": 1}}),
         "mirror_load_pmos": ("mos_mirror", {
-            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": 2, "reference": "LD", "outputs": {"LO": 1}}),
+            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": LOAD_UNITS, "reference": "LD",
+            "outputs": {"LO": 1}}),
         "mirror_bias_nmos": ("mos_mirror", {
             "device": "nmos", "w_um": nmos_w, "l_um": nmos_l, "units": 2, "rows": 2, "reference": "BN",
             "outputs": {"BM": 4, "TAIL": 2, "SINK": 2}, "sources": {"BM": "BMS"}}),
@@ -287,7 +293,7 @@ def size(facts, amplifier=None):
             "switch_ports": [f"T{tap}" for tap in range(TAPS)] + ["VREF"] + selects}),
         "switch_pmos": ("mos_mirror", {
             "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "well": "NW",
-            "switches": [("O1", "AMP", "VDDA")] * 4
+            "switches": [("O1", "AMP", "VDDA")] * SECOND_STAGE_UNITS
             + [("EN", net, "VDDA") for net in ("AMP", "PD", "O1", "SENSE")]
             + [("BUS", "SENSE", "VDDA"), ("EN", "ENB", "VDDA")],
             "switch_ports": ["AMP", "BUS", "O1", "PD", "SENSE", "EN", "ENB", "VDDA"]}),
@@ -654,18 +660,46 @@ def check(facts, cells):
         results["points"][key] = figures
         print(f"ran {point['name']}", flush=True)
 
-    # ZERO SLOPE AT TYPICAL
+    # ZERO SLOPE OVER THE BOX AT TYPICAL
+    # VREF bends down at both ends, so the box drift is least where VREF is equal at -40 and 125 C (zero slope
+    # over the box), not where the slope at 27 C is zero; the first sizing took the slope from 17 to 37 C, which
+    # put the target 1.1 mV low, about half a code (finding B8 in doc/design_review.rst).
     slopes = []
-    for offset in (-10, 10):
-        corner = dict(corners()["typical"], temp=27 + offset)
-        point = dict(points(facts, cells)[("typical", 3.3)], corner=corner, name=f"typical {27 + offset} C")
+    for temp in BOX_C:
+        corner = dict(corners()["typical"], temp=temp)
+        point = dict(points(facts, cells)[("typical", 3.3)], corner=corner, name=f"typical {temp} C")
         figures = seeds.run(point, lambda nodes: operating_point(point, cells, nodes, overrides=overrides))
         slopes.append([figures[f"t{tap}_v"] for tap in range(TAPS)])
-    per_code = [(slopes[1][tap] - slopes[0][tap]) / 20 for tap in range(TAPS)]
+    per_code = [(slopes[1][tap] - slopes[0][tap]) / (BOX_C[1] - BOX_C[0]) for tap in range(TAPS)]
     step = (per_code[-1] - per_code[0]) / (TAPS - 1)
     results["zero_slope_code"] = -per_code[0] / step
     results["tap_slopes_uv"] = [value * 1e6 for value in per_code]
+    taps = [results["points"][("typical", 3.3)][f"t{tap}_v"] for tap in range(TAPS)]
+    results["trim_target_v"] = trim_target(taps, results["zero_slope_code"])
     return results
+
+
+def trim_target(taps, code):
+    """VREF at 27 C at a fractional code: linear between the two taps around it.
+
+    VREF is the selected tap, so the tap voltages of one operating point give VREF at every code. A code outside
+    0 to 15 has no tap on both sides and is refused."""
+    if not 0 <= code <= TAPS - 1:
+        raise SizingError(f"zero slope at code {code:.2f}, outside the taps 0 to {TAPS - 1}, so no trim target")
+    low = min(int(math.floor(code)), TAPS - 2)
+    return taps[low] + (code - low) * (taps[low + 1] - taps[low])
+
+
+def write_trim_target(results, path=TRIM_TARGET):
+    lines = ["* Written by python -m pegref.blocks.bandgap.sizing (a full run, not --no-check); rerun it instead of "
+             "editing this file.",
+             f"* VREF at 27 C at code {results['zero_slope_code']:.4f}, where the typical design at 3.3 V has zero "
+             "slope over -40 to 125 C (VREF equal at both ends), linear between the two taps around it.",
+             "* The temp bench's trim search keeps the code nearest this voltage.",
+             f".param bandgap_trim_target_v = {results['trim_target_v']:.9g}",
+             ".csparam bandgap_trim_target_v = {bandgap_trim_target_v}"]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+    return path
 
 
 # REPORT
@@ -689,7 +723,8 @@ def print_results(results):
     print("op off/on: VREF where the transient from the forced state comes to rest, minus the op, mV")
     print("off/on 50us: VREF 50 us after EN rises (off) or after the forced state is released (on), minus the op, mV")
     print("kick, inj: current of the kick pull-up from VDDA and of the core injector into x, at the op, uA")
-    print(f"zero slope at code {results['zero_slope_code']:.2f} at typical")
+    print(f"zero slope over -40 to 125 C at code {results['zero_slope_code']:.2f} at typical")
+    print(f"trim target {results['trim_target_v']:.6f} V (VREF at 27 C at that code)")
 
 
 def main(argv=None):
@@ -719,6 +754,8 @@ def main(argv=None):
         print(f"SIZING ERROR {error}")
         return 1
     print_results(results)
+    write_trim_target(results)
+    print(f"wrote {TRIM_TARGET.relative_to(ROOT)}")
     misses = judge(results)
     for miss in misses:
         print(f"MISS {miss}")
