@@ -171,12 +171,13 @@ Tests of the driver and the search
 
 ``tests/test_tempbench.py`` (116 cases) and ``tests/test_trim_bisect.py`` (150 cases) pass.
 
-- The bridge step for every corner temperature holds six digits and reaches 27 C exactly; a single point at 27 C.
+- The bridge step, for 83 corner temperatures from -55 to 150 C, holds six digits and reaches 27 C exactly, and a corner at 27 C is a single point.
 - Printed figures: each name read once; a missing, repeated or garbled one and an ngspice error line fail.
 - The join: both halves at each of the three steps give one ascending curve; a short half, a point off the grid, halves that start apart at 25 C, and a missing, empty or garbled table fail.
-- The measure deck runs in ngspice 45 on curves of known shape: its drift matches a hand calculation from the curve's points at three peak positions (curves whose values are exact in seven digits), and on a curve with more digits it matches the hand calculation from the values rounded to seven digits, it writes the curve back unchanged, an interval that reaches past the curve (box to 150 C or from -45 C) prints no drift, and a missing vector or a missing curve file fails.
+- The measure deck runs in ngspice 45 on curves of known shape: its drift matches a hand calculation from the curve's points at three peak positions (curves whose values are exact in seven digits), and on a curve with more digits it matches the hand calculation from the values rounded to seven digits, it writes the curve back unchanged, an interval that reaches past the curve (box to 150 C or from -60 C) prints no drift, and a missing vector or a missing curve file fails.
 - A step off the grid and a run outside signoff are refused.
-- The search, against the full scan with ``choose``, on rising ladders with the target below, above, between and on every tap, at ties within and just past 1 nV in both orders, with at most five reads; a falling or flat pair of codes read and a value that is not finite fail.
+- The search, against the nearest code of a full scan, on rising ladders with the target below, above, between and on every tap, at ties within and past 1 nV in both orders, with at most five reads; a falling or flat pair of codes read and a value that is not finite fail.
+- ``tests/test_temp_faults.py`` (4 cases) applies the patches of the faults measure_out_of_interval and missing_vector to copies of the decks and runs them in ngspice 45, the curve deck on a stand-in of resistors and diodes (``tests/cases/tempbench/standin.inc``): each patched deck makes the driver refuse its stage, and each deck without the patch runs. The faults' own commands in ``signoff/bandgap.toml`` are its two tests of the unpatched decks.
 
 Trim figures and trim choice
 ============================

@@ -146,7 +146,7 @@ Temperature and trim
 
 The ``temp`` bench is the driver ``pegref.analysis.tempbench`` (``doc/analysis.rst``): it bridges the seeded block from the corner's temperature to 27 C by a ``dc temp`` sweep at code 8, bisects over the codes at 27 C for the one nearest the trim target, sweeps that code by ``dc temp`` from 25 C up to 125 C and down to -40 C in 5 C steps, and takes the extrema and the box in an ngspice control script. The trim target is VREF at 27 C at the fractional code where the typical design at 3.3 V has VREF equal at -40 and 125 C, 1.043164 V at code 6.80 in the sizing run (``doc/bandgap_sizing.txt``). Every corner and sample is trimmed to that one voltage, as a production trim at one temperature would be.
 
-The figures below are from ``signoff sim signoff/bandgap.toml temp --schematic --samples 0`` and ``... trim --schematic --samples 0`` on this tree, 26 December 2026.
+The figures below are from ``signoff sim signoff/bandgap.toml temp --schematic --samples 0`` and ``... trim --schematic --samples 0`` on this tree, 26 December 2026. The trim run still tried gmin stepping first; with ``--source-first``, as the bench now runs, fast_hot (the only corner that stepped) printed the same figures. VREF at 27 C is the search's operating point at the chosen code.
 
 ==========  ====  ===========  =========================  =========================  ==========  ===========
 corner      code  VREF 27 C    VREF max                   VREF min                   drift       numpy drift
@@ -156,6 +156,25 @@ typical     7     1.0436039    1.0436362 at 40            1.0422307 at -40      
 slow_cold   4     1.0425572    1.0425594 at 30            1.0410650 at 125           8.685       8.687
 fast_hot    8     1.0423554    1.0423568 at 30            1.0408059 at 125           9.018       9.018
 ==========  ====  ===========  =========================  =========================  ==========  ===========
+
+The curves at every 15 C, in V at the chosen code (typed out by ``benches/studies/temp_table.py`` from the folders of the same run):
+
+========  ============  ============  ============
+temp (C)  typical       slow_cold     fast_hot
+========  ============  ============  ============
+-40       1.0422307     1.0414373     1.0412610
+-25       1.0427227     1.0418738     1.0416903
+-10       1.0431049     1.0421999     1.0420100
+5         1.0433816     1.0424197     1.0422243
+20        1.0435563     1.0425368     1.0423368
+35        1.0436323     1.0425543     1.0423507
+50        1.0436125     1.0424753     1.0422691
+65        1.0434997     1.0423024     1.0420948
+80        1.0432983     1.0420403     1.0418319
+95        1.0430195     1.0417010     1.0414909
+110       1.0427027     1.0413265     1.0411075
+125       1.0424871     1.0410650     1.0408059
+========  ============  ============  ============
 
 drift is the row's figure, from the control script's ``meas``; numpy drift is the post command's, from the raw file. They differ by ngspice's seven-digit ``meas`` results (``doc/analysis.rst``). The script's and numpy's extrema agree to 0 uV at every corner (extrema_agreement, limit 1 uV), and the largest step between neighbouring points is 0.156 to 0.177 mV. The margin to the limit of 40 ppm/C is 31.0 ppm/C at worst (fast_hot), and every corner meets the project's target of 12 ppm/C, by 3.0 ppm/C at worst. slow_cold and fast_hot bend down from a top near 30 C, typical from 40 C.
 
@@ -210,7 +229,7 @@ Four faults guard the temp bench, each a patch in ``tests/cases/faults/`` that s
 
 - ``hbt_ratio_halved`` (Q2 with 48 instances in the cell matrix, R1, R2 and the trim target kept) read 257.6 to 292.3 ppm/C on the schematic item of drift, caught.
 - ``extrema_swapped`` (maximum and minimum exchanged in the numpy reduction) read 1405.5 to 1551.0 uV on the schematic item of extrema_agreement, caught.
-- ``measure_out_of_interval`` (the box up to 150 C) and ``missing_vector`` (the upper half reading ``v(xdut.t51)``) voided every run, with ngspice's "find(AT) : out of interval" and "RHS ... invalid". signoff takes a void run for no catch (finding B10), so both now run an own test of the patched deck as their command (``tests/test_temp_faults.py``), and their catch on drift stays on ``signoff/pending``.
+- ``measure_out_of_interval`` (the box up to 150 C) and ``missing_vector`` (the upper half reading ``v(xdut.t51)``) voided every run, with ngspice's "find(AT) : out of interval" and "RHS ... invalid". signoff takes a void run for no catch (finding B10), so both now run an own test of the patched deck as their command (``tests/test_temp_faults.py``), and their catch on drift stays on ``signoff/pending``. In the whole ``signoff run signoff/bandgap.toml`` on this tree, 26 December 2026, the two commands exited with 1 and printed "find(AT) : out of interval" and "v(xdut.t51)", so signoff counted both as caught, and the other four faults were caught again with the figures above.
 
 What is open
 ------------

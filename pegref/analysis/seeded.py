@@ -205,15 +205,19 @@ def main(argv=None):
         return 1
     sys.stdout.write(output)
     sys.stdout.flush()
+    return post(args.post, "seeded")
 
-    # POST
-    if args.post:
-        result = subprocess.run(args.post, shell=True, capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        sys.stderr.write(result.stderr)
-        if result.returncode != 0:
-            print(f"seeded: post command returned {result.returncode}: {args.post}", file=sys.stderr)
-            return 1
+
+def post(command, prefix):
+    """Run a bench's post command in the project's root and pass its output on; 1 if it fails, else 0."""
+    if not command:
+        return 0
+    result = subprocess.run(command, shell=True, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        print(f"{prefix}: post command returned {result.returncode}: {command}", file=sys.stderr)
+        return 1
     return 0
 
 

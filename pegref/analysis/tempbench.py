@@ -26,7 +26,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 import time
 
@@ -296,15 +295,7 @@ def main(argv=None):
     for name, value in figures:
         print(f"{name} = {value:.10g}" if name != "trim_code" else f"{name} = {value}")
     sys.stdout.flush()
-
-    if args.post:
-        result = subprocess.run(args.post, shell=True, capture_output=True, text=True)
-        sys.stdout.write(result.stdout)
-        sys.stderr.write(result.stderr)
-        if result.returncode != 0:
-            print(f"tempbench: post command returned {result.returncode}: {args.post}", file=sys.stderr)
-            return 1
-    return 0
+    return seeded.post(args.post, "tempbench")
 
 
 if __name__ == "__main__":
