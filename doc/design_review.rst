@@ -309,9 +309,9 @@ These came up in step 4, from runs on this tree on 25 and 26 December 2026.
      - Only the psr bench takes source stepping first (``--source-first``), where every mismatch sample at fast_hot 1.65 V reached source stepping anyway after gmin stepping had failed. Why two solving paths land 11.6 uV apart at reltol 1e-5 is open.
      - supply_rejection_mismatch and the startup rows in the bandgap run, which keep their figures of the default order.
    * - B7
-     - A single operating point at 27 C, started from a converged point of the same block at another code, failed Newton at fast_hot: codes 12 and 10 needed gmin or source stepping (49 and 19 s), and the trim bench at fast_hot stepped through its codes for 413 s where typical takes 30 s. From the corner's temperature to 27 C a single operating point needs stepping too, while a ``dc temp`` sweep carries each point on to the next without it. A study that sweeps the code by one source (``benches/studies/trim_code_sweep.sp``, ``doc/studies/trim_code_sweep.txt``) at fast_hot 27 C stopped at code 12 going up from 8, while going down from 8 it ran, but its code 8 read 1.0423138 V against 1.0423554 V going up, 41.6 uV apart, and codes 7 and 3 sit about 41 uV above the even ladder. The trim bench's uneven steps at fast_hot (2.1455 and 2.2286 mV against 2.1873 mV at typical) show the same. So at that corner the block has operating points some 40 uV apart at one code; where that comes from (the pass tree's unselected nodes, which only off switches hold, are one candidate) we have not looked into.
+     - A single operating point at 27 C, started from a converged point of the same block at another code, failed Newton at fast_hot: codes 12 and 10 needed gmin or source stepping (49 and 19 s), and the trim bench at fast_hot stepped through its codes for 413 s where typical takes 30 s. From the corner's temperature to 27 C a single operating point needs stepping too, while a ``dc temp`` sweep carries each point on to the next without it. A study that sweeps the code by one source (``benches/studies/trim_code_sweep.sp``, ``doc/studies/trim_code_sweep.txt``) at fast_hot 27 C stopped at code 12 going up from 8. Going up to 11 and down from 8 it ran, and the ladder's top t15 sat at one of two levels 42.5 uV apart, 1.0576645 V at codes 3, 7, 8, 9, 10 and 11 and 1.0576221 V at codes 0, 1, 2, 4, 5 and 6, at reltol 1e-5 and at 1e-7 alike (at 1e-5 code 8 also took the lower level going down). VREF followed its tap within 0.2 uV. The trim bench's uneven steps at fast_hot (2.1455 and 2.2286 mV against 2.1873 mV at typical) come from these two levels. So at that corner the core has two operating points whose ladder current differs by about 4e-5; what holds it in either (a state of the amplifier or the start-up circuit is a candidate) we have not found.
      - medium
-     - The temp bench bridges from the corner's temperature to 27 C by a ``dc temp`` sweep in steps of at most 5 C, and bisects over the codes (at most five operating points, not 16), each from the bridge's point. Each stage still falls back on the stepping options of the seeded driver, and the log counts them. Why a change of code at fast_hot throws Newton off, and which of the two points is the block's, is open; 40 uV is under 2 % of a trim step, and the trim rows hold.
+     - The temp bench bridges from the corner's temperature to 27 C by a ``dc temp`` sweep in steps of at most 5 C, and bisects over the codes (at most five operating points, not 16), each from the bridge's point. Each stage still falls back on the stepping options of the seeded driver, and the log counts them. The trim bench tries source stepping first, which cut its fast_hot run from 413 to 148 s with the same figures. Why a change of code at fast_hot throws Newton off, and which of the two points is the block's, is open; 40 uV is under 2 % of a trim step, and the trim rows hold.
      - drift at the three corners in the temp runs, and the stepping counts in each run's log.
    * - B8
      - The trim target first lay at the code where VREF has zero slope at 27 C (from 17 to 37 C). VREF bends down at both ends of -40 to 125 C, so that point lies about 1.1 mV below the best box, every sample was trimmed about half a code short (code 6.31 against 6.80 at typical), and drift_mismatch read 44.86 ppm/C at worst over 40 samples, past the limit of 40.

@@ -2,14 +2,12 @@ bandgap: VREF at every trim code at 27 C, by a dc sweep of the code from 8
 
 * Study of finding B7, not a bench of the block: the trim code comes from one source, vcode, through behavioural
 * sources that type out its four bits, so a dc sweep of vcode carries each code's operating point on to the next.
-* Run through the seeded driver on the folder of a trim run that signoff sim left, for example:
-*   PDK=ihp-sg13g2 SIGNOFF_HEADER=RUN/header.spice SIGNOFF_NETLIST=RUN/cells.spice SIGNOFF_DIR=STUDY \
-*   .venv/bin/python -m pegref.analysis.seeded benches/bandgap/powerup.sp benches/studies/trim_code_sweep.sp
-* with RUN = build/signoff/bandgap.sim.trim/spec/trim/fast_hot_temp_27 and STUDY an empty folder holding the kit's
-* .spiceinit with set num_threads=1 and optran 1 1 1 0 10u 0 added.
+* It writes every node at every code of both sweeps (up.dat, down.dat).
+* benches/studies/trim_code_sweep.sh runs it on the folder of a trim run, once for each reltol.
 
 vdda vdda 0 {vdd}
 een en 0 vdda 0 1
+.csparam study_reltol = 1e-5
 vcode code 0 8
 btrim3 trim3 0 v = {vdd} * floor((v(code) + 0.5) / 8)
 btrim2 trim2 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
@@ -22,10 +20,16 @@ viptat iptat sink 0
 xsink sink sink 0 0 sg13_hv_nmos w=8u l=10u ng=2
 
 .control
+option reltol = $&study_reltol
 set numdgt = 10
-dc vcode 8 15 1
-print v(code) v(trim3) v(trim2) v(trim1) v(trim0) vref
+set wr_vecnames
+set wr_singlescale
+* upwards only to code 11: at fast_hot the sweep stops at code 12 (finding B7)
+dc vcode 8 11 1
+wrdata up.dat all
+print v(code) vref v(xdut.t15)
 dc vcode 8 0 -1
-print v(code) v(trim3) v(trim2) v(trim1) v(trim0) vref
+wrdata down.dat all
+print v(code) vref v(xdut.t15)
 .endc
 .end

@@ -28,7 +28,7 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `trim_pmos`, `trim_nmos` | the bandgap's trim inverters |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
-See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step), whose decks and scripts are in `benches/studies/`.
+See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step, the trim code swept at fast_hot), whose decks and scripts are in `benches/studies/`.
 
 ## Use
 
