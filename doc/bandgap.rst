@@ -76,18 +76,18 @@ Results on the schematic
 
 The figures below come from ``signoff run signoff/bandgap.toml`` on this tree on 26 December 2026 (the bandgap run), with ``layout = ""``, so every row is judged on the schematic netlists. Each bench has 5 pF on VREF, IPTAT into a diode-connected 8 x 10 um sg13_hv_nmos, code 8, ``reltol=1e-5`` and the fallback off (``optran 1 1 1 0 10u 0``). The typical corner runs at 27 C, slow_cold at ss, -40 C and fast_hot at ff, 125 C, each at 1.65 and 3.3 V where the row asks for both.
 
-==============  ==========  ========  ===========  ==========  ============  ============  ==========
+==============  ==========  ========  ===========  ==========  ===========  ============  ==========
 point           VREF (V)    IDDA      phase        PSR at      settling     settling      IDDA with
                             (uA)      margin       1 kHz       from off     from on       EN low
                                       (deg)        (dB)        (us)         (us)          (nA)
-==============  ==========  ========  ===========  ==========  ============  ============  ==========
+==============  ==========  ========  ===========  ==========  ===========  ============  ==========
 typical 1.65                          74.7         -85.3       10.8         4.5           0.0006
 typical 3.3     1.045791    19.40     75.3         -84.8       5.7          7.5           0.0098
 slow_cold 1.65  1.048158              80.5         -84.9       18.0         4.5           0.00006
 slow_cold 3.3               14.31     81.3         -84.3       8.5          9.0           0.0001
 fast_hot 1.65   1.040806              68.8         -90.8       10.0         4.4           0.83
 fast_hot 3.3                27.95     68.8         -85.8       6.9          2.7           1.69
-==============  ==========  ========  ===========  ==========  ============  ============  ==========
+==============  ==========  ========  ===========  ==========  ===========  ============  ==========
 
 VREF is the operating point at code 8 (row operating_point, at the corner's own supply), IDDA the supply current at 3.3 V (row supply_current). Both forced-state runs end on the operating point to within 0.0005 mV from 100 to 200 us (rows settling_from_off and settling_from_on), and the settling times are those after which VREF stays within 10 mV. The line change over 1.65 to 3.3 V reads 0.0094 mV at typical, 0.0076 mV at slow_cold and 0.0118 mV at fast_hot, and the largest step between neighbouring 10 mV points 0.0002 mV.
 
@@ -200,9 +200,9 @@ The margins are 2.81 mV to the range's 30 mV, 0.271 mV to the step's 2.5 mV and 
 Drift over 40 mismatch samples
 ------------------------------
 
-``signoff sim signoff/bandgap.toml temp --schematic --corner typical --samples 40`` on this tree, 26 December 2026 (the run the drift_mismatch row repeats): drift 7.52 to 37.47 ppm/C (sigma 5.46), codes 0 to 15, worst sample 7 at code 4. That meets the limit of 40 ppm/C with 2.53 ppm/C of margin, and misses the project's target of 12 ppm/C in 21 of the 40 samples.
+``signoff sim signoff/bandgap.toml temp --schematic --corner typical --samples 40`` on this tree, 26 December 2026 (the run the drift_mismatch row repeats): drift 7.52 to 37.47 ppm/C (sigma 5.46), codes 0 to 15, worst sample 7 at code 4. That meets the limit of 40 ppm/C with 2.53 ppm/C of margin, and misses the project's target of 12 ppm/C in 20 of the 40 samples.
 
-A one-temperature trim sets VREF at 27 C, not the slope. A sample's error in the slope comes from every term that shifts VREF by a voltage that does not scale with absolute temperature, since the trim cancels it by moving the PTAT part. From each sample's curve and its nodes at 27 C at the chosen code, we took the error of the zero-slope VREF (VREF at 27 C minus 288 C times the box slope, from the code steps of 2.19 mV and 7.6 uV/C) against the target, and fitted it to the amplifier's offset x - y (script not committed; the figures below are from that fit on the run above):
+A one-temperature trim sets VREF at 27 C, not the slope. A sample's error in the slope comes from every term that shifts VREF by a voltage that does not scale with absolute temperature, since the trim cancels it by moving the PTAT part. From each sample's curve and its nodes at 27 C at the chosen code, we took the error of the zero-slope VREF against the target and fitted it to the amplifier's offset x - y (``benches/studies/drift_terms.py``, whose output on the run above is ``doc/studies/drift_terms.txt``). The zero-slope VREF is VREF at 27 C minus the box slope times the ratio of one code's step to one code's change of slope, about 292 C, both taken from the sample's own I3 R1 curve. The fit gives:
 
 - amplifier offset: the zero-slope VREF moves by -5.7 times x - y. x - y has a sigma of 0.50 mV over the samples (the pair is sized for 0.48 mV; with the load mirror at 8 units, run 3 below, it fell to 0.47 mV), so this term has a sigma of 2.8 mV. Sample 7 holds -1.16 mV, the largest.
 - the rest (HBT and resistor mismatch of the core, not split further): a sigma of 1.9 mV.
@@ -210,17 +210,17 @@ A one-temperature trim sets VREF at 27 C, not the slope. A sample's error in the
 
 Attempts on the same 40 samples (seeds) at typical, each a full temp run:
 
-======  ====================================================================  ==============  ==========
-run     design                                                                worst drift     sigma
-                                                                              (ppm/C)         (ppm/C)
-======  ====================================================================  ==============  ==========
-1       trim target at the code of zero slope from 17 to 37 C (1.042097 V)   44.86 (fail)    not kept
-2       target at zero slope over -40 to 125 C (1.043164 V), the design      37.47           5.46
-3       as 2, load mirror 8 units a device, second stage kept at 4 units     27.47           4.48
-4       as 2, load mirror 8 units, second stage 16 units, RZ and Miller kept 30.10           5.04
-======  ====================================================================  ==============  ==========
+======  ========================================================================  ==============  ==========
+run     design                                                                    worst drift     sigma
+                                                                                  (ppm/C)         (ppm/C)
+======  ========================================================================  ==============  ==========
+1       trim target at the code of zero slope from 17 to 37 C (1.042097 V)        44.86 (fail)    not kept
+2       target at zero slope over -40 to 125 C (1.043164 V), the design           37.47           5.46
+3       as 2, load mirror 8 units a device, second stage kept at 4 units          27.47           4.48
+4       as 2, load mirror 8 units, second stage 16 units, RZ and Miller kept      30.10           5.04
+======  ========================================================================  ==============  ==========
 
-Run 1 was the bench's first run; VREF bends down at both ends, so zero slope at 27 C sits below the best box, and it left every sample about half a code short (code 6.31 against 6.80 at typical). The sizing code now sets the target from the box (``BOX_C`` in ``pegref/blocks/bandgap/sizing.py``). Runs 3 and 4 changed ``LOAD_UNITS`` and ``SECOND_STAGE_UNITS`` in a copy of the tree and are not committed. Run 3 has the load at a quarter of the second stage's current density, which moves VREF by 0.8 mV at typical and 2.2 mV at fast_hot 1.65 V in its sizing run. Run 4 matches the densities; its loop bench read 73.7 to 86.4 degrees with RZ and the Miller capacitor of the design, but the sizing code's rule for RZ (1.6 / gm6, 10 units with the fourfold gm6) gave 32 degrees at two Miller units, its sizing run had not finished after 35 minutes and was stopped, and with the upper sources also at 4 units the sizing's loop run failed at typical 3.3 V. So that design would need its loop sized again. Neither reaches the target, so the block keeps the smaller design of run 2.
+Run 1 was the bench's first run; VREF bends down at both ends, so zero slope at 27 C sits below the best box, and it left every sample about half a code short (code 6.31 against 6.80 at typical). The sizing code now sets the target from the box (``BOX_C`` in ``pegref/blocks/bandgap/sizing.py``). Runs 3 and 4 changed ``LOAD_UNITS`` and ``SECOND_STAGE_UNITS`` in a copy of the tree and are not committed. Run 3 was sized by the sizing code (trim target 1.043145 V); run 4 took run 3's parameters and target with the second stage edited to 16 units in ``parameters.py``. Run 3 has the load at a quarter of the second stage's current density, which moves VREF by 0.8 mV at typical and 2.2 mV at fast_hot 1.65 V in its sizing run. Run 4 matches the densities; its loop bench read 73.7 to 86.4 degrees with RZ and the Miller capacitor of the design, but the sizing code's rule for RZ (1.6 / gm6, 10 units with the fourfold gm6) gave 32 degrees at two Miller units, its sizing run had not finished after 35 minutes and was stopped, and with the upper sources also at 4 units the sizing's loop run failed at typical 3.3 V. So that design would need its loop sized again. Neither reaches the target, so the block keeps the smaller design of run 2.
 
 Faults of the temp bench
 ------------------------
@@ -235,7 +235,7 @@ What is open
 ------------
 
 - Every row waits for the layout of step 5.
-- drift_mismatch has 2.53 ppm/C of margin on the schematic, so the rows after extraction (step 5) may cross the limit; the project's target of 12 ppm/C is missed in 21 of 40 samples (``signoff/pending``).
+- drift_mismatch has 2.53 ppm/C of margin on the schematic, so the rows after extraction (step 5) may cross the limit; the project's target of 12 ppm/C is missed in 20 of 40 samples (``signoff/pending``).
 - supply_rejection_mismatch, above.
 - The loop bench's seed holds the loop with a 5 pF bench capacitor from o1 to LPO (see below), so a loop that rings on its own still seeds. The sizing run's own seeds have no such capacitor.
 

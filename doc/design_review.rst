@@ -26,7 +26,7 @@ First review
      - drift_mismatch over 40 samples: a one-temperature trim turns amplifier offset into slope, about 20 ppm/C per mV at R2/R1 = 6.7, and a 10/2 input pair has about 2.4 mV sigma.
      - high
      - N = 24 (R2/R1 near 4.7), an offset budget of 0.5 mV sigma (about 200 um2 per input device), pair_offset_mismatch at 3 mV (3 sigma), and a 40-sample drift run on the schematic before layout.
-     - pair_offset_mismatch in the primitives run: 2.24 mV at 3 sigma on ``pair_bg``, but its sigma of 0.76 mV is above the 0.5 mV budget (S1 below). drift_mismatch on the schematic: at most 37.47 ppm/C over 40 samples at typical (limit 40), with the amplifier offset x - y at 0.50 mV sigma moving the zero-slope VREF by -5.7 times itself (doc/bandgap.rst, Drift over 40 mismatch samples). The project's target of 12 ppm/C is missed in 21 of 40 samples, pending. drift_mismatch after extraction comes in step 5, pending.
+     - pair_offset_mismatch in the primitives run: 2.24 mV at 3 sigma on ``pair_bg``, but its sigma of 0.76 mV is above the 0.5 mV budget (S1 below). drift_mismatch on the schematic: at most 37.47 ppm/C over 40 samples at typical (limit 40), with the amplifier offset x - y at 0.50 mV sigma moving the zero-slope VREF by -5.7 times itself (doc/bandgap.rst, Drift over 40 mismatch samples). The project's target of 12 ppm/C is missed in 20 of 40 samples, pending. drift_mismatch after extraction comes in step 5, pending.
    * - F3
      - A lift resistor in each branch turns a 1 % mirror mismatch into 2.7 mV of offset, about 57 ppm/C after trim.
      - high
@@ -124,7 +124,7 @@ The review of the bias tree and controller change read the requirements and the 
      - The bandgap run ends SIGNOFF OPEN, with each of the three rows failing for want of its bench under its pending row and no pending row without a failure, and ``signoff lock`` passes. The fault comes with the bias tree in step 7, pending.
 
 Transistor-level sketches of the bandgap (H1 to H12)
----------------------------------------------------
+----------------------------------------------------
 
 Three sketches of the plan on the kit's models gave H1 to H11, and a test of ngspice's measures gave H12 (see the review record). The plan was changed after them. The last column names the run of this tree that now covers each, or the step that will. "Bandgap benches" are the schematic items of ``signoff run signoff/bandgap.toml`` on this tree, run on 25 December 2026, at typical, slow_cold and fast_hot and, where the row says so, at 1.65 and 3.3 V.
 

@@ -110,17 +110,17 @@ LU.b is the rules command (``python -m pegref.checks.rules``) on each NMOS cell 
 
 ``benches/primitives/mirror.sp`` feeds each reference as a diode and holds every output at the reference's drain voltage. It prints ``ratio_error_pct`` for mirror_bg_pmos and mirror_bias_nmos, which mirror_ratio and mirror_ratio_mismatch judge, and the other cells under names of their own. The systematic column is the largest of typical, slow_cold and fast_hot. The sample columns are the 40 mismatch samples at typical, worst over every output of a cell.
 
-=================  =======  ===============  =========  ============  ============
-cell               current  systematic       40 samples sigma         worst of 40
-=================  =======  ===============  =========  ============  ============
-mirror_bg_pmos     3 uA     0.0028 %         judged     0.21 %        1.01 %
-mirror_bias_nmos   0.9 uA   0.0043 %         judged     0.45 %        2.23 %
-mirror_ptat_nmos   5 uA     0.019 %          note       0.31 %        1.92 %
-mirror_const_nmos  10 uA    0.019 %          note       0.24 %        1.17 %
-mirror_k4          0.9 uA   0.0026 %         note       0.54 %        2.29 %
-mirror_bm_pmos     0.9 uA   below 0.001 %    note       0.33 %        1.18 %
-mirror_load_pmos   3 uA     below 0.001 %    note       0.23 %        0.91 %
-=================  =======  ===============  =========  ============  ============
+=================  =======  ===============  ==========  ============  ============
+cell               current  systematic       40 samples  sigma         worst of 40
+=================  =======  ===============  ==========  ============  ============
+mirror_bg_pmos     3 uA     0.0028 %         judged      0.21 %        1.01 %
+mirror_bias_nmos   0.9 uA   0.0043 %         judged      0.45 %        2.23 %
+mirror_ptat_nmos   5 uA     0.019 %          note        0.31 %        1.92 %
+mirror_const_nmos  10 uA    0.019 %          note        0.24 %        1.17 %
+mirror_k4          0.9 uA   0.0026 %         note        0.54 %        2.29 %
+mirror_bm_pmos     0.9 uA   below 0.001 %    note        0.33 %        1.18 %
+mirror_load_pmos   3 uA     below 0.001 %    note        0.23 %        0.91 %
+=================  =======  ===============  ==========  ============  ============
 
 The sigma column is the spread of the worst output's error over the samples, not of one output. mirror_ratio passed at 0.0043 % against 0.5 % (margin 0.496 %) and mirror_ratio_mismatch at 2.23 % against 3 % (margin 0.77 %), both on mirror_bias_nmos. That cell has the least margin, because at 0.9 uA in BN the kit's longest gate leaves about 0.9 % sigma on each K = 2 output (finding S2 of the review table). A larger BN current would lower it.
 

@@ -7,14 +7,14 @@ Own rule and matching measurements
 
 ``--netlist`` takes the place of ``$SIGNOFF_NETLIST`` for tests and hand runs. Every figure is printed as ``name = value`` on standard output, and the details behind each (worst location, the tightest space of every rule, each missing dummy and each ring with a gap) go to standard error, which signoff keeps in the run's log.
 
-=======================  =======================  ===========================  =======
-figure                   row                      what it counts               limit
-=======================  =======================  ===========================  =======
-``lu_b_worst_um``        latchup_distance         largest N+ to tie distance   <= 20
-``wide_space_margin_um`` wide_metal_space         tightest wide-line margin    >= 0
-``missing_dummies``      matching_structure       dummies missing              = 0
-``ring_gaps``            guard_ring_structure     uncovered pieces of rings    = 0
-=======================  =======================  ===========================  =======
+========================  =======================  ===========================  =======
+figure                    row                      what it counts               limit
+========================  =======================  ===========================  =======
+``lu_b_worst_um``         latchup_distance         largest N+ to tie distance   <= 20
+``wide_space_margin_um``  wide_metal_space         tightest wide-line margin    >= 0
+``missing_dummies``       matching_structure       dummies missing              = 0
+``ring_gaps``             guard_ring_structure     uncovered pieces of rings    = 0
+========================  =======================  ===========================  =======
 
 Inputs
 ------
@@ -82,14 +82,14 @@ Dummies
 
 For every dummy record the GDS must hold the device's body layer over the recorded centre (a 2 nm probe box must lie inside the merged layer):
 
-========  ====================  =====================================
-device    body layer            centre
-========  ====================  =====================================
+============  ================  =========================================
+device        body layer        centre
+============  ================  =========================================
 npn13G2       EmWind (33/0)     the PCell origin, the emitter's middle
 rppd          PolyRes (128/0)   middle of the w x l body box
 sg13_hv_nmos  GatPoly (5/0)     middle of one gate finger over the active
 sg13_hv_pmos  GatPoly (5/0)     middle of one gate finger over the active
-============  ================  =====================================
+============  ================  =========================================
 
 The netlist is flattened from the cell's subcircuit, with nets inside a subcircuit named by their instance path and ports taken from the parent. Parasitic R, C and L lines with a value are skipped, and an X line whose model is no subcircuit of the file is a device. A device counts as a dummy of its model when every terminal lies on one net. That net is compared with the record's net by its last path element, with the pieces that resistance extraction writes as NET__<suffix> taken as NET, and models and nets are compared without case (Magic writes npn13g2, the pin list npn13G2). For each model and net, the netlist misses as many dummies as the pin list records beyond those it finds.
 

@@ -6,7 +6,7 @@ Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and i
 
 ## Status
 
-Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, supply rejection, line change, start-up and power-down rows and the project's own rows for the power-down current at 1.65 V and IPTAT's line change are met on the schematic at three corners and both supplies, and so are its drift at three corners and over 40 mismatch samples after a one-temperature trim, the agreement of the drift's extrema with a numpy reduction of the raw file, and its trim range and steps; six faults are caught (`doc/bandgap.rst`). The stretch row of supply rejection over 40 mismatch samples is printed and missed by one sample, and the project's drift target of 12 ppm/C is missed in 21 of the 40 samples. Its layout and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, supply rejection, line change, start-up and power-down rows and the project's own rows for the power-down current at 1.65 V and IPTAT's line change are met on the schematic at three corners and both supplies, and so are its drift at three corners and over 40 mismatch samples after a one-temperature trim, the agreement of the drift's extrema with a numpy reduction of the raw file, and its trim range and steps; six faults are caught (`doc/bandgap.rst`). The stretch row of supply rejection over 40 mismatch samples is printed and missed by one sample, and the project's drift target of 12 ppm/C is missed in 20 of the 40 samples. Its layout and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 | cell | what it is |
 |---|---|
@@ -28,7 +28,7 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `trim_pmos`, `trim_nmos` | the bandgap's trim inverters |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
-See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step, the trim code swept at fast_hot), whose decks and scripts are in `benches/studies/`.
+See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step, the trim code swept at fast_hot, the terms of the drift over mismatch), whose decks and scripts are in `benches/studies/`.
 
 ## Use
 
