@@ -16,7 +16,8 @@ import sys
 
 import numpy
 
-from pegref.analysis.tempbench import ANCHOR_C, HIGH_C, LOW_C, REFERENCE_C, START_CODE, join, read_half
+from pegref.analysis.temp import HIGH_C, LOW_C, REFERENCE_C
+from pegref.analysis.tempbench import START_CODE, join, read_half
 
 RATIOS = pathlib.Path(__file__).resolve().parents[2] / "pegref" / "blocks" / "bandgap" / "drawn_ratios.inc"
 FIGURE = re.compile(r"^(trim_code|vref_trimmed_v|drift_ppm) = (\S+)$", re.MULTILINE)

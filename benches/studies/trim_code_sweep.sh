@@ -18,6 +18,7 @@ for reltol in "$@"; do
         > "$study/study.sp"
     echo "== reltol $reltol"
     SIGNOFF_HEADER="$run/header.spice" SIGNOFF_NETLIST="$run/cells.spice" SIGNOFF_DIR="$study" \
-        .venv/bin/python -m pegref.analysis.seeded benches/bandgap/powerup.sp "$study/study.sp" 2>&1 |
-        grep -E '^seeded|^[0-9]+\s' || true
+        .venv/bin/python -m pegref.analysis.seeded benches/bandgap/powerup.sp "$study/study.sp" \
+        >"$study/study.out" 2>&1 || { cat "$study/study.out" >&2; exit 1; }
+    grep -E '^seeded|^[0-9]+\s' "$study/study.out" || { echo "trim_code_sweep: no rows printed" >&2; exit 1; }
 done

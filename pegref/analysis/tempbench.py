@@ -34,17 +34,14 @@ import numpy
 from pegref.analysis import seeded
 from pegref.analysis.seeded import SeedError
 from pegref.analysis.sweep import BRANCH_TOLERANCE, mismatch
+from pegref.analysis.temp import HIGH_C, LOW_C, POINT_TOLERANCE_C, REFERENCE_C
 from pegref.analysis.trim import TrimError, bisect
 
-REFERENCE_C = 27.0
-LOW_C = -40.0
-HIGH_C = 125.0
 ANCHOR_C = 25.0  # where both halves of the curve start: on every grid of STEPS, next to 27 C
 STEPS = (1.0, 2.5, 5.0)  # each divides 125 - 25 and 25 - -40, so the grid holds both ends and the anchor
 BRIDGE_STEP_C = 5.0
 BRIDGE_COUNT_MAX = 200
 START_CODE = 8  # the code of the seed deck
-GRID_TOLERANCE_C = 1e-6
 ANCHOR_AGREEMENT_V = 10e-6  # both halves solve 25 C from the same start; reltol 1e-5 of VREF is 10 uV
 
 SCALE = "temp-sweep"
@@ -130,7 +127,7 @@ def join(hot, cold, step):
             raise BenchError(f"the {name} half holds {len(table)} points, its grid from {ANCHOR_C:g} to {stop:g} C "
                              f"in steps of {step:g} C has {len(grid)}")
         off = numpy.abs(table[:, 0] - grid)
-        if numpy.any(off > GRID_TOLERANCE_C):
+        if numpy.any(off > POINT_TOLERANCE_C):
             where = int(numpy.argmax(off))
             raise BenchError(f"the {name} half's point {where} lies at {table[where, 0]:.9g} C, not {grid[where]:g} C")
     apart = abs(hot[0, 1] - cold[0, 1])
@@ -166,14 +163,14 @@ def write_ascii_raw(path, x, vectors, title):
 def bridge_sweep(corner_c):
     """sweep_from and sweep_step of the bridge: from the corner's temperature to 27 C in equal steps of at most
     BRIDGE_STEP_C, or a single point at 27 C."""
-    if abs(corner_c - REFERENCE_C) <= GRID_TOLERANCE_C:
+    if abs(corner_c - REFERENCE_C) <= POINT_TOLERANCE_C:
         return REFERENCE_C, 1.0
     span = REFERENCE_C - corner_c
     # ngspice passes a control variable into the dc line with six significant digits, so the step must be one
     # whose six digits still add up to the span (67 C in 16 steps of 4.1875, not 14 of 4.785714...)
     for count in range(math.ceil(abs(span) / BRIDGE_STEP_C), BRIDGE_COUNT_MAX + 1):
         step = float(f"{span / count:.6g}")
-        if abs(step * count - span) <= GRID_TOLERANCE_C:
+        if abs(step * count - span) <= POINT_TOLERANCE_C:
             return corner_c, step
     raise BenchError(f"no step of at most {BRIDGE_STEP_C:g} C in six digits bridges {corner_c:g} C to 27 C")
 
@@ -205,7 +202,7 @@ class Bench:
         output = self.stage(self.args.point, stem, starts, point_lines(code, sweep_from, sweep_step))
         found = printed(output, ("trim_target_v",), stem)
         last = read_half(self.folder / "branches.dat")[-1]
-        if abs(last[0] - REFERENCE_C) > GRID_TOLERANCE_C:
+        if abs(last[0] - REFERENCE_C) > POINT_TOLERANCE_C:
             raise BenchError(f"{stem}: the sweep ends at {last[0]:.9g} C, not {REFERENCE_C:g} C")
         found.update(point_vref_v=last[1], point_i1r1_v=last[2], point_i3r1_v=last[3])
         apart = float(mismatch(last[2], last[3]))

@@ -10,6 +10,7 @@ import sys
 import tempfile
 import tomllib
 
+from pegref.analysis.temp import HIGH_C, LOW_C
 from pegref.blocks.bandgap import netlist
 from pegref.cells import MATRIX, cell, make, pass_tree_switches
 from pegref.primitives.cmim_decap import unit_ff
@@ -47,7 +48,7 @@ SUPPLY_CURRENT_TARGET_UA = 30.0
 FORCED_AGREEMENT_MV = 1.0
 SETTLING_MV = 10.0  # at 50 us after release
 ZERO_SLOPE_CODES = (4.0, 12.0)
-BOX_C = (-40, 125)  # the drift rows' box
+BOX_C = (LOW_C, HIGH_C)  # the drift rows' box
 TAIL_HEADROOM_MIN_V = 0.1
 
 # UNIT SIZES OF THE CELLS
@@ -277,8 +278,8 @@ def size(facts, amplifier=None):
             "ladder": "R2", "groups": {"R1": r1_units, "R2": r2_units, "RL": rl_units, "RB": rb_units,
                                        "RZ": rz_units}}),
         "mirror_bg_pmos": ("mos_mirror", {
-            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": UPPER_UNITS, "reference": "MP1", "gate": "BUS",
-            "outputs": {"MP2": 1, "MP3": 1, "MPI": 1}}),
+            "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": UPPER_UNITS, "reference": "MP1",
+            "gate": "BUS", "outputs": {"MP2": 1, "MP3": 1, "MPI": 1}}),
         "mirror_bm_pmos": ("mos_mirror", {
             "device": "pmos", "w_um": pmos_w, "l_um": pmos_l, "units": 2, "reference": "PD", "outputs": {"PO": 1}}),
         "mirror_load_pmos": ("mos_mirror", {
@@ -667,7 +668,7 @@ def check(facts, cells):
     slopes = []
     for temp in BOX_C:
         corner = dict(corners()["typical"], temp=temp)
-        point = dict(points(facts, cells)[("typical", 3.3)], corner=corner, name=f"typical {temp} C")
+        point = dict(points(facts, cells)[("typical", 3.3)], corner=corner, name=f"typical {temp:g} C")
         figures = seeds.run(point, lambda nodes: operating_point(point, cells, nodes, overrides=overrides))
         slopes.append([figures[f"t{tap}_v"] for tap in range(TAPS)])
     per_code = [(slopes[1][tap] - slopes[0][tap]) / (BOX_C[1] - BOX_C[0]) for tap in range(TAPS)]
