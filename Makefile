@@ -35,13 +35,14 @@ NETLISTS := $(CELLS:%=$(BUILD)/netlist/%.spice)
 PINS := $(CELLS:%=$(BUILD)/pins/%.json)
 BLOCK_NETLISTS := $(BLOCKS:%=$(BUILD)/netlist/%.spice)
 CONFIGS := primitives bandgap
+COSIM := $(BUILD)/cosim/bandgap_ctrl.so
 
 export PDK_ROOT
 
-.PHONY: all check test signoff $(CONFIGS:%=signoff-%) clean
+.PHONY: all check test rtl-test signoff $(CONFIGS:%=signoff-%) clean
 
-all: $(GDS) $(NETLISTS) $(PINS) $(BLOCK_NETLISTS)
-	@echo "built $(words $(CELLS)) cells: $(CELLS), and the netlists of $(BLOCKS)"
+all: $(GDS) $(NETLISTS) $(PINS) $(BLOCK_NETLISTS) $(COSIM)
+	@echo "built $(words $(CELLS)) cells: $(CELLS), the netlists of $(BLOCKS) and the controller's cosim library"
 	@for file in $^; do echo "  $$file"; done
 
 # Each GDS depends on the modules its primitive imports (written by pegref.views --deps), so a fault
@@ -71,6 +72,23 @@ $(BUILD)/netlist/%.spice $(BUILD)/pins/%.json: $(SOURCES)
 $(BLOCK_NETLISTS): $(BUILD)/netlist/%.spice: $(SOURCES)
 	$(PYTHON) -m pegref.views --build $(BUILD) $*
 
+# CONTROLLER
+# vlnggen runs Verilator and g++ in the folder it starts in and leaves bandgap_ctrl.so there. It ends with quit,
+# which returns 0 after a failed build too, so only the library itself shows success.
+$(COSIM): rtl/bandgap_ctrl.v
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && { ngspice vlnggen $(abspath $<) > vlnggen.log 2>&1; \
+		test -f $(@F) || { cat vlnggen.log; echo "vlnggen left no $@"; exit 1; }; }
+
+# Icarus ends the testbench with $$fatal on the first mismatch, and a run that never reaches its last line fails too.
+rtl-test:
+	@mkdir -p $(BUILD)/rtl
+	verilator --lint-only -Wall rtl/bandgap_ctrl.v
+	iverilog -g2012 -Wall -o $(BUILD)/rtl/bandgap_ctrl_tb.vvp rtl/bandgap_ctrl.v tests/rtl/bandgap_ctrl_tb.v
+	vvp -n $(BUILD)/rtl/bandgap_ctrl_tb.vvp > $(BUILD)/rtl/bandgap_ctrl_tb.txt; status=$$?; \
+		cat $(BUILD)/rtl/bandgap_ctrl_tb.txt; [ $$status -eq 0 ] || exit $$status; \
+		grep -q '^bandgap_ctrl_tb: every check passed' $(BUILD)/rtl/bandgap_ctrl_tb.txt
+
 # the two configurations run at the same time
 check: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory test; status=$$?; \
@@ -78,7 +96,7 @@ check: all
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j2 signoff; status=$$?; \
 	echo "stage signoff: $$(( $$(date +%s) - start )) s"; exit $$status
 
-test:
+test: rtl-test
 	$(PYTHON) -m pytest -q
 
 signoff: $(CONFIGS:%=signoff-%)

@@ -102,9 +102,10 @@ Against the limits and the project's targets:
 - power_down_current: 1.69 nA against 100 nA at 3.3 V, and the own row power_down_current_low_supply 0.83 nA against the same 100 nA at 1.65 V.
 - iptat_line_change (own row): IPTAT moves 0.076 % at typical, 0.053 % at slow_cold and 0.158 % at fast_hot over 1.65 to 3.3 V, against 0.5 %, so 0.342 % of margin. IPTAT is highest at 1.65 V, where the upper sources run nearest their knee.
 - untrimmed_spread (stretch): sigma over mean of VREF at code 8 is 0.00765 over 40 samples, so 3 sigma is 2.3 % against 1 %. The plan expected about 1.7 % at M = 4.
+- sequencer_ready_error, sequencer_clock_error, sequencer_ready_time and sequencer_clock_time: the controller in ``d_cosim`` raises READY at most 97.496 us after EN_REQ (2.504 us of margin at 0.8 MHz) with VREF at most 0.044 mV from its operating point (9.956 mV of margin), at three corners, at 0.8 and 1.25 MHz and at 1.65 and 3.3 V (``doc/controller.rst``).
 - supply_rejection_mismatch (stretch, below): -59.2 dB at the worst of 40 samples against -60 dB, missed by 0.8 dB. Half of the samples are above the -70 dB target.
 
-The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. At a tenth of the capacitor the sizing run read -34.0 to -42.4 degrees (``doc/bandgap_sizing.txt``).
+The faults compensation_shrunk (the Miller capacitor at a tenth of its plate area) and startup_removed (both injectors cut) are caught on the schematic items of phase_margin and settling_from_off. The fault ready_count_short (a count of 10) is caught on the schematic item of sequencer_clock_error. At a tenth of the capacitor the sizing run read -34.0 to -42.4 degrees (``doc/bandgap_sizing.txt``).
 
 Supply current
 --------------
@@ -250,7 +251,7 @@ ngspice 45 finds no operating point of this block from its default guess. Two th
 The fixes, each from runs on this tree on 25 December 2026:
 
 - The dummies are drawn but not netlisted (``pegref/primitives/npn_array.py``). Their terminals all sit on VSSA, so LVS drops them from the layout's netlist. ``signoff run signoff/primitives.toml`` still passes LVS on every cell without them in the schematic, and the matching check counts them in the extracted netlist, where they remain.
-- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran. The psr bench takes ``--source-first``, which moves ``gminsteps=0`` (source stepping alone) to the front, because at fast_hot 1.65 V every mismatch sample's operating point failed Newton with a NaN in the HBT temperature limiting, then dynamic and true gmin stepping, before source stepping converged. The trim bench takes it too: at fast_hot 27 C, where Newton misses some codes (finding B7), its run took 413 s with gmin stepping tried first and 148 s with source stepping first, and printed the same figures to the last digit. The other benches keep the default order. In a bandgap run of 26 December 2026 with ``--source-first`` on every seeded bench, the startup bench's operating point at fast_hot 3.3 V landed 11.6 uV from the one that gmin stepping finds, and its run from off read 0.079 mV of error against 0.0005 mV, so the two solving paths disagree there by more than the tolerance suggests (finding B6).
+- Every bench but ``pd`` is a command bench, ``python -m pegref.analysis.seeded SEED BENCH``. The seed deck (``benches/bandgap/powerup.sp``, or ``powerup_core.sp`` for the loop) ramps VDDA in 10 us and settles to 70 us, with a 1 uA bench current into x from 12 to 17 us, so the seed is the on state whatever the block's start-up does. Every node voltage of its last point becomes a ``.nodeset`` of the bench deck. The nodesets only choose where Newton starts. The fallback stays off, so a failed operating point still voids the run. If an analysis fails, the bench deck runs again from the seed's last point, then with ``gminsteps=50`` and ``gminsteps=0`` from either start, and the log names the attempt that ran. The psr bench takes ``--source-first``, which moves ``gminsteps=0`` (source stepping alone) to the front, because at fast_hot 1.65 V every mismatch sample's operating point failed Newton with a NaN in the HBT temperature limiting, then dynamic and true gmin stepping, before source stepping converged. The trim bench takes it too: at fast_hot 27 C, where Newton misses some codes (finding B7), its run took 413 s with gmin stepping tried first and 148 s with source stepping first, and printed the same figures to the last digit. The other benches keep the default order. The cosim bench takes ``--default fclk_mhz=1.0``, which adds that parameter to the bench deck when signoff's header does not set it (a row without a clock in its ``at``), because a deck's own ``.param`` would override the header's. The driver also writes the project's root for ``$ROOT`` in both decks, as signoff does in a deck it runs itself. In a bandgap run of 26 December 2026 with ``--source-first`` on every seeded bench, the startup bench's operating point at fast_hot 3.3 V landed 11.6 uV from the one that gmin stepping finds, and its run from off read 0.079 mV of error against 0.0005 mV, so the two solving paths disagree there by more than the tolerance suggests (finding B6).
 - The ``vdda`` sweep starts at the corner's own supply, where the seed was made, and runs to the other end of 1.65 to 3.3 V.
 - The ``startup`` deck starts the run from off in power-down, with EN rising in 10 ns, and forces o1 to VDDA with the two buses. Without that, the transient's initial point at slow_cold 3.3 V did not converge.
 

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B10). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
+This table carries the findings of the first design review of the plan (F1 to F10), the cases of the second review, the findings of the review of the bias tree and controller change (G1 and G2), the sketches of the bandgap (H1 to H12), the review of the schematic and of the layout plan (H13 to H17, L1 to L5) and those found while building the primitives (P1 to P4, S1 to S7) and the bandgap on the schematic (B1 to B10) and its controller (C1 to C4). For each we give the failing case, its severity, the fix or the reason for none, and what covers it. Where the covering run belongs to a later step, its rows are on ``signoff/pending`` until that step lands.
 
 Runs named here: "primitives run" is ``signoff run signoff/primitives.toml`` on this tree, with the benches npn, rppd, mirror, pair and decap of ``benches/primitives/`` and the ``rules`` command, and "bandgap run" is ``signoff run signoff/bandgap.toml`` on this tree, with the benches of ``benches/bandgap/`` on the schematic.
 
@@ -116,7 +116,7 @@ The review of the bias tree and controller change read the requirements and the 
      - At 0.8 MHz a count of 80 gives READY at exactly 100.0 us before the wait for the first edge, the synchroniser and the d_cosim output delay, so sequencer_clock_time would read 100 to 104 us at every corner and supply and could never be met.
      - high
      - READY comes C counted cycles plus a fixed latency of L cycles after EN_REQ, and (C + L + 1) / f_min stays below 100 us. C = 76 and L = 2 give READY at 61 to 99 us over 0.8 to 1.25 MHz, so VREF must settle within 10 mV by 60 us (Bandgap controller, section Clock range and ready count).
-     - Step 6: sequencer_clock_error and sequencer_clock_time at 0.8 and 1.25 MHz and at 1.65 and 3.3 V, pending. Nothing was simulated, because the controller does not exist yet.
+     - The schematic items of sequencer_clock_error and sequencer_clock_time in the bandgap run, at 0.8 and 1.25 MHz and at 1.65 and 3.3 V at three corners: READY at most 97.496 us after EN_REQ, 2.504 us under the limit, with VREF settled within 18.0 us of EN at worst (Bandgap controller, section Results on the schematic). The rows themselves wait for the layout (step 5), pending.
    * - G2
      - Once the lock is copied, bias_phase_margin, sequencer_clock_error and sequencer_clock_time have no bench, and the project's own keys ``pegref:spec:bias_loop_phase_margin`` and ``pegref:spec:ready_clock_range`` do not excuse them, so every landing ends SIGNOFF FAIL. The cell ``bias_tree_core`` has no pending row either.
      - medium
@@ -328,6 +328,41 @@ These came up in step 4, from runs on this tree on 25 and 26 December 2026.
      - medium
      - The bench is not changed to print a figure it cannot measure. Each fault runs an own test of the patched deck as its command (``tests/test_temp_faults.py``, on a stand-in circuit of resistors and diodes), which passes on a clean copy and fails under the patch.
      - The faults check of the bandgap run, and the 'tool:' rows of both faults on ``signoff/pending``.
+
+Findings while building the controller (C1 to C4)
+-------------------------------------------------
+
+These came up in step 6, from runs of the cosim bench and the study ``benches/studies/clock_edges.sh`` on this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A pulse source as the clock, read through ``adc_bridge`` at a 0.5 us time step: ngspice skipped the end of the 1 ns rise at 8 of 72, 16 of 90 and 12 of 112 edges (0.8, 1.0 and 1.25 MHz), so the controller saw those edges up to 32.3 ns late. A late edge would sample EN_REQ, which rises 10 ns after it, one period early.
+     - medium
+     - The clock is a digital oscillator (``d_osc``), whose edges fell exactly at (k + 0.5) periods in the same study. A smaller time step would bound the delay too, but every run of the block would pay for it.
+     - ``doc/studies/clock_edges.txt``, and the own row sequencer_ready_edge, which holds READY within a quarter period of 78 periods less 10 ns.
+   * - C2
+     - ``dac_bridge`` edges of 1 ns into the block's EN and TRIM pins: at typical 3.3 V and 1 MHz the transient stopped 1 ns after the first clock edge, where the trim register loads code 8, with "Timestep too small" on t15, which floats while the block is powered down. The seeded driver's second attempt failed the same way, and the four with other stepping options stopped with "Too many iterations without convergence".
+     - medium
+     - The bridges switch in 10 ns (``.param edge`` in the deck). With 5 ns the first attempt stopped the same way on a node of R2, and the second, from the seed's last point, ran with READY 2.5 ns earlier, so 10 ns keeps some distance from the failure.
+     - Each of the 15 cosim runs of the bandgap run ran at its first attempt.
+   * - C3
+     - In a first version of the deck, not kept, a behavioural source written ``v={force * vdd} + {1 - force} * v(en_ctrl)`` held EN at a constant level far below VDDA after ``alterparam force = 0``, whatever the controller drove. At 3.3 V the block then stayed off and READY came with VREF near 0 V, while at 1.65 V the same level half ran the block.
+     - high
+     - The expressions go without braces (``v=force * vdd + (1 - force) * v(en_ctrl)``), and the stand-in test checks VREF against a hand figure at both clocks.
+     - ``tests/test_cosim_bench.py`` (ready_error_mv within 2 % of 1040 mV times exp(-76 T / 10 us) on a stand-in block).
+   * - C4
+     - A ``d_cosim`` library that does not load leaves the controller's outputs at zero and the transient runs on, and ngspice exits 0, so the seeded driver passed the run on with only ``vref_op`` printed.
+     - medium
+     - The driver counts "failed to load simulation binary" and "Cannot open shared library" as a failed analysis, so the run fails.
+     - ``test_missing_library_fails_the_run`` in ``tests/test_cosim_bench.py``.
 
 Findings while building the rppd array and the own checks
 ---------------------------------------------------------

@@ -175,3 +175,36 @@ def test_unset_signoff_variable_fails(tmp_path, name):
     refused(result, figures, f"{name} unset")
     assert result.stdout == ""
     assert not (tmp_path / "seed.sp").exists()
+
+
+# PARAMETER DEFAULTS AND $ROOT
+def test_default_goes_in_only_where_the_header_has_no_value(tmp_path):
+    from pegref.analysis.seeded import defaults
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.65\n.PARAM fclk_mhz = 0.8\n")
+    assert defaults(["fclk_mhz=1.0", "load_pf=5"], header) == [".param load_pf=5"]
+    header.write_text(".param vdd=1.65\n* .param fclk_mhz=0.8 in a comment\n")
+    assert defaults(["fclk_mhz=1.0"], header) == [".param fclk_mhz=1.0"]
+
+
+@pytest.mark.parametrize("pair", ["fclk_mhz", "fclk_mhz=", "=1.0", "fclk mhz=1.0", "fclk_mhz=fast"])
+def test_garbled_default_is_refused(tmp_path, pair):
+    from pegref.analysis.seeded import SeedError, defaults
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.65\n")
+    with pytest.raises(SeedError):
+        defaults([pair], header)
+
+
+def test_default_without_a_header_is_refused(tmp_path):
+    from pegref.analysis.seeded import SeedError, defaults
+    with pytest.raises(SeedError, match="no header"):
+        defaults(["fclk_mhz=1.0"], tmp_path / "header.spice")
+
+
+def test_root_stands_for_the_working_folder(tmp_path, monkeypatch):
+    from pegref.analysis.seeded import compose
+    monkeypatch.chdir(tmp_path)
+    deck = compose("title", ["header.spice"], ['.model c d_cosim simulation="$ROOT/build/c.so"'])
+    assert f'simulation="{tmp_path}/build/c.so"' in deck
+    assert "$ROOT" not in deck

@@ -32,9 +32,11 @@ ATTEMPTS = (
     "gminsteps=0",  # source stepping alone
 )
 
-# ngspice reports a failed analysis in these words and still exits 0 in batch mode
+# ngspice reports a failed analysis in these words and still exits 0 in batch mode. A d_cosim library that does not
+# load leaves its outputs at zero and the transient runs on, so that counts as a failure too.
 FAILED = re.compile(r"simulation\(s\) aborted|DC solution failed|doAnalyses:|Simulation interrupted|"
-                    r"incomplete or empty netlist|no simulations run", re.IGNORECASE)
+                    r"incomplete or empty netlist|no simulations run|failed to load simulation binary|"
+                    r"Cannot open shared library", re.IGNORECASE)
 
 
 class SeedError(RuntimeError):
@@ -55,6 +57,10 @@ def read_deck(path):
 
 
 def compose(title, includes, body):
+    """A deck in the run folder. $ROOT stands for the project's root, where signoff starts the command, as it does
+    in a deck that signoff runs itself (the d_cosim library of the cosim bench)."""
+    root = str(pathlib.Path.cwd())
+    body = [line.replace("$ROOT", root) for line in body]
     return "\n".join([title, *(f".include {path}" for path in includes), *body]) + "\n"
 
 
@@ -136,6 +142,28 @@ def run(deck, folder, log):
     return output
 
 
+def defaults(pairs, header):
+    """.param lines for each NAME=VALUE that the header does not set. signoff writes a parameter of a row's `at` into
+    the header, and a deck's own .param of the same name would override it, since ngspice keeps the last one."""
+    header = pathlib.Path(header)
+    if not header.is_file():
+        raise SeedError(f"no header {header}")
+    text = header.read_text(encoding="utf-8", errors="replace")
+    lines = []
+    for pair in pairs:
+        name, separator, value = pair.partition("=")
+        name, value = name.strip(), value.strip()
+        if not separator or not re.fullmatch(r"[A-Za-z_]\w*", name) or not value:
+            raise SeedError(f"default {pair!r} is not NAME=VALUE")
+        try:
+            float(value)
+        except ValueError:
+            raise SeedError(f"default {pair!r} has no number") from None
+        if not re.search(rf"^\s*\.param\s+{name}\s*=", text, re.IGNORECASE | re.MULTILINE):
+            lines.append(f".param {name}={value}")
+    return lines
+
+
 def environment():
     """The run folder and the header and netlist includes that signoff gives a command bench."""
     found = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("HEADER", "NETLIST", "DIR")}
@@ -189,17 +217,22 @@ def main(argv=None):
     parser.add_argument("--source-first", action="store_true",
                         help="try source stepping alone before the default stepping, for a bench whose operating "
                         "points reach source stepping anyway after gmin stepping has failed")
+    parser.add_argument("--default", action="append", default=[], metavar="NAME=VALUE",
+                        help="a bench parameter's value where the header does not set it (a row without that "
+                        "parameter in its `at`); may be given more than once")
     parser.add_argument("--post", help="shell command run after the bench in the project's root, as signoff's post "
                         "for a deck (signoff takes no post with a command); its figures follow the bench's")
     args = parser.parse_args(argv)
 
     try:
         folder, includes = environment()
+        lines = defaults(args.default, includes[0])
         seed(args.seed, folder, includes)
 
         # BENCH
         starts = {"mean": folder / "seed.inc", "last": folder / "seed_last.inc"}
-        output = attempt(args.bench, folder, includes, starts, "bench", source_first=args.source_first)
+        output = attempt(args.bench, folder, includes, starts, "bench", source_first=args.source_first,
+                         lines=lines)
     except SeedError as error:
         print(f"seeded: {error}", file=sys.stderr)
         return 1

@@ -6,7 +6,7 @@ Every cell is drawn from Python with the kit's SG13_dev PCells in KLayout, and i
 
 ## Status
 
-Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, supply rejection, line change, start-up and power-down rows and the project's own rows for the power-down current at 1.65 V and IPTAT's line change are met on the schematic at three corners and both supplies, and so are its drift at three corners and over 40 mismatch samples after a one-temperature trim, the agreement of the drift's extrema with a numpy reduction of the raw file, and its trim range and steps; six faults are caught (`doc/bandgap.rst`). The stretch row of supply rejection over 40 mismatch samples is printed and missed by one sample, and the project's drift target of 12 ppm/C is missed in 20 of the 40 samples. Its layout and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
+Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 cells pass DRC, LVS and extraction in `signoff run signoff/primitives.toml`. The MOS cells and the tile are extracted with wire resistance, the others with capacitance only. Every primitive row and the project's own rule and matching rows pass there at three corners and 40 mismatch samples, four faults are caught, and the run ends SIGNOFF PASS. The bandgap is sized (`python -m pegref.blocks.bandgap.sizing`), netlisted from the primitives alone and proven on its schematic: in `signoff run signoff/bandgap.toml` its operating point, supply current, phase margin, supply rejection, line change, start-up and power-down rows and the project's own rows for the power-down current at 1.65 V and IPTAT's line change are met on the schematic at three corners and both supplies, and so are its drift at three corners and over 40 mismatch samples after a one-temperature trim, the agreement of the drift's extrema with a numpy reduction of the raw file, and its trim range and steps; seven faults are caught (`doc/bandgap.rst`, `doc/controller.rst`). The stretch row of supply rejection over 40 mismatch samples is printed and missed by one sample, and the project's drift target of 12 ppm/C is missed in 20 of the 40 samples. The enable sequencer and trim register (`rtl/bandgap_ctrl.v`) pass their Icarus testbench, and in ngspice through `d_cosim` they raise READY 78 clock periods after the request, with VREF within 0.05 mV of its operating point, at three corners, both ends of the clock range and both supplies on the schematic (`doc/controller.rst`). The bandgap's layout and the bias tree are not built yet, so that run ends OPEN. Everything not built yet is listed, with its reason, in `signoff/pending`, which CI prints on every run.
 
 | cell | what it is |
 |---|---|
@@ -28,15 +28,15 @@ Every primitive is drawn at the plan's points, and with `primitive_tile` the 18 
 | `trim_pmos`, `trim_nmos` | the bandgap's trim inverters |
 | `primitive_tile` | every cell above side by side, their rings joined on VSSA |
 
-See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/bias_tree.rst` and `doc/controller.rst` hold the rules that the later blocks must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step, the trim code swept at fast_hot, the terms of the drift over mismatch), whose decks and scripts are in `benches/studies/`.
+See `doc/npn_array.rst`, `doc/rppd_array.rst`, `doc/mos_mirror.rst`, `doc/mos_pair.rst` and `doc/cmim_decap.rst` for the primitives, `doc/rules.rst` for the own rule and matching measurements, `doc/design_review.rst` for the review findings and `doc/ci_budget.rst` for the cost of CI. `doc/controller.rst` describes the controller and its cosim bench, `doc/bias_tree.rst` holds the rules that the bias tree must meet, and `doc/studies/` the sketch simulations behind them and the bandgap's own studies (the startup bench's step control, the upper sources at their knee, the temp bench's step, the trim code swept at fast_hot, the terms of the drift over mismatch, the clock edges of the cosim bench), whose decks and scripts are in `benches/studies/`.
 
 ## Use
 
 On a machine with the tools below, two commands do everything, from a fresh clone on:
 
 ```
-make          # the venv, then every layout, netlist and pin list into build/, and a list of what was built
-make check    # the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
+make          # the venv, every layout, netlist and pin list and the controller's cosim library into build/
+make check    # the RTL testbench and the unit tests, then signoff run on signoff/primitives.toml and signoff/bandgap.toml
 ```
 
 The first `make` creates `.venv` and installs the Python packages that `pyproject.toml` lists (klayout, numpy, spicelib and pytest) into it, and every later call uses that venv's Python. pegref itself is not installed, because signoff runs `make` in a copy of the tree with its faults planted, and that copy must import its own `pegref`. `make check` is the test command, and `.ci/run` installs the apt packages and then calls `make` and `make check`.
@@ -47,7 +47,9 @@ The first `make` creates `.venv` and installs the Python packages that `pyprojec
 |---|---|
 | signoff | the project's sign-off: DRC, LVS, extraction, benches over corners and mismatch, faults |
 | KLayout 0.30 | drawing, with the kit's PCells loaded through KLAYOUT_PATH |
-| ngspice 45 | every bench |
+| ngspice 45 | every bench, and its `vlnggen` script, which builds the controller's `d_cosim` library |
+| Icarus Verilog 13 | the controller's testbench |
+| Verilator 5 and g++ | the lint of the RTL, and the library that `vlnggen` builds |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 | Python 3.11 with its venv module | the library, and the `.venv` that make creates |
@@ -71,8 +73,9 @@ The lab document that the specification started from ("How to Design Bandgap Cir
 | `pegref/views.py` | netlist and pin list writer, and the call that draws a cell in KLayout |
 | `scripts/` | the KLayout entry point |
 | `benches/` | ngspice decks, one folder for each block |
+| `rtl/` | the bandgap's controller in Verilog |
 | `signoff/` | configurations, the locked limits copied from the lock, and the pending list |
-| `tests/` | pytest; `tests/cases/` holds own inputs and fault patches |
+| `tests/` | pytest, and the controller's testbench in `tests/rtl/`; `tests/cases/` holds own inputs and fault patches |
 | `doc/` | design notes, the review table and the CI budget |
 
 The locked limits are copied with `rsync -rl --exclude pending ../shared/lock/ .` and are never edited here.
