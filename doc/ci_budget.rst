@@ -48,35 +48,35 @@ About 8 s of a DRC run is the deck's own start-up. A bench costs about 0.2 s for
 Bandgap on the schematic
 ------------------------
 
-The bandgap configuration runs eight benches on the schematic (dcop with 40 mismatch samples, vdda, psr with 40 mismatch samples at fast_hot 1.65 V for the stretch row supply_rejection_mismatch, loop, startup, pd at both supplies, temp at three corners and 40 samples, and trim at three corners) and six faults. We did not time its checks alone with ``--only``. The times below are signoff's own figures from the whole run of the next section, where both configurations shared the two cores, so they overstate what each check costs alone.
+The bandgap configuration runs nine benches on the schematic (dcop with 40 mismatch samples, vdda, psr with 40 mismatch samples at fast_hot 1.65 V for the stretch row supply_rejection_mismatch, loop, startup, pd at both supplies, temp at three corners and 40 samples, trim at three corners, and cosim at three corners and at both clocks and supplies) and seven faults. We did not time its checks alone with ``--only``. The times below are signoff's own figures from the whole run of the next section, where both configurations shared the two cores, so they overstate what each check costs alone.
 
 ================  ========  ==========  ==================================================================
 configuration     check     wall (s)    what it ran
 ================  ========  ==========  ==================================================================
-primitives        drc       41          kit deck on the 23 cells
-primitives        lvs       70          Magic and Netgen on the 23 cells
-primitives        pex       138         Magic extraction, 16 cells with wire resistance
-primitives        spec      311         five benches at 3 corners and 40 samples each, rules once
-primitives        faults    285         four faults, each a ``make`` in a copy and one check
-bandgap           spec      1451        eight benches, each but pd seeded by a supply ramp, 159 runs in all
-bandgap           faults    318         six faults: four on one row each, two by their own tests
+primitives        drc       46          kit deck on the 23 cells
+primitives        lvs       66          Magic and Netgen on the 23 cells
+primitives        pex       136         Magic extraction, 16 cells with wire resistance
+primitives        spec      285         five benches at 3 corners and 40 samples each, rules once
+primitives        faults    249         four faults, each a ``make`` in a copy and one check
+bandgap           spec      1522        nine benches, each but pd seeded by a supply ramp, 174 runs in all
+bandgap           faults    528         seven faults: five on one row each, two by their own tests
 ================  ========  ==========  ==================================================================
 
-From the run folders' file times, the bandgap benches' runs add up to 1452 s for temp (43 runs), 639 s for psr (46), 345 s for dcop (46), 177 s for trim (3), 163 s for startup (6), 53 s for loop (6), 46 s for vdda (3) and 12 s for pd (6). A temp run costs its seed (about 5 s), the bridge to 27 C, three or four operating points of the trim search (about 2 s each without stepping) and the curve at 5 C steps (about 5 to 10 s). A curve at 1 C steps took 14.6 s against 4.8 s at 5 C at typical (``doc/studies/temp_step.txt``), which over 43 runs would add about 7 core-minutes, for extrema that agree within 0.07 uV, so the bench keeps 5 C. The trim run at fast_hot takes most of the trim bench's time, because Newton misses some codes there (finding B7); with source stepping tried first it took 148 s against 413 s with gmin stepping first. The psr samples at fast_hot 1.65 V need source stepping (``doc/bandgap.rst``).
+From the run folders' file times, the bandgap benches' runs add up to 1272 s for temp (43 runs), 597 s for psr (46), 403 s for cosim (15), 321 s for dcop (46), 171 s for trim (3), 167 s for startup (6), 45 s for loop (6), 40 s for vdda (3) and 15 s for pd (6). A cosim run costs its seed, two operating points and a transient of about 85 clock periods, about 27 s. The faults check grew from 318 s to 528 s with the fault ready_count_short, which builds the controller's library again in its copy and runs the 12 points of sequencer_clock_error. A temp run costs its seed (about 5 s), the bridge to 27 C, three or four operating points of the trim search (about 2 s each without stepping) and the curve at 5 C steps (about 5 to 10 s). A curve at 1 C steps took 14.6 s against 4.8 s at 5 C at typical (``doc/studies/temp_step.txt``), which over 43 runs would add about 7 core-minutes, for extrema that agree within 0.07 uV, so the bench keeps 5 C. The trim run at fast_hot takes most of the trim bench's time, because Newton misses some codes there (finding B7); with source stepping tried first it took 148 s against 413 s with gmin stepping first. The psr samples at fast_hot 1.65 V need source stepping (``doc/bandgap.rst``).
 
 Whole run
 ---------
 
-``.ci/run`` on a clean clone at the commit that brought the temp and trim benches (00e10a0), with a copy of the shared folder beside it, an empty HOME and ``CI=true``, pinned to two cores. The venv is created inside the make stage.
+``.ci/run`` on a clean clone at the commit that brought the controller and the cosim bench (a8a504d), with a copy of the shared folder beside it, an empty HOME and ``CI=true``, pinned to two cores, with nothing else running on the machine. The venv is created inside the make stage, which also builds the controller's library (about 7 s).
 
 ==============  ==========
 stage           wall (s)
 ==============  ==========
-apt packages    2
+apt packages    3
 tools           0
-make            84
-make check      2030
-total           2117
+make            87
+make check      2279
+total           2369
 ==============  ==========
 
-Inside make check the unit tests took 260 s and the two signoff configurations, run at the same time, 1770 s. The whole run took 3801.5 s of CPU time (3697.9 s user and 103.6 s system). That is 35.3 minutes of wall time and 63.4 core-minutes, against 60 minutes, 45 minutes serial and 100 core-minutes, so 9.7 minutes of the serial budget and 36.6 core-minutes remain for steps 5 to 8. The previous run, at the supply rejection fix (5c641e7) without the temp and trim benches, took 35.9 minutes and 63.9 core-minutes. The bench times from that run's file times were 1.6 to 4 times the ones above (816 s for dcop, 1012 s for psr, 670 s for startup), while its CPU time was about the same; we have not looked into why.
+Inside make check the RTL testbench and the unit tests took 228 s and the two signoff configurations, run at the same time, 2051 s. The whole run took 4328.7 s of CPU time (4219.8 s user and 108.9 s system). That is 39.5 minutes of wall time and 72.1 core-minutes, against 60 minutes, 45 minutes serial and 100 core-minutes, so 5.5 minutes of the serial budget and 27.9 core-minutes remain for steps 5, 7 and 8. The signoff stage ends with the bandgap configuration, which is the serial path, so the extracted bandgap of step 5 cannot land at this cost without a cheaper temp bench, which the cost table of that step must show. An earlier run of the same commit beside a ``make && make check`` of a second clone on the other six cores took 43.6 minutes and 80.1 core-minutes. The run before the controller, at the temp and trim landing (00e10a0), took 35.3 minutes and 63.4 core-minutes.

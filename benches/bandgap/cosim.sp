@@ -1,9 +1,9 @@
 bandgap: the Verilog controller raises EN and READY against the bandgap from its power-down state
 
 * CLOCK
-* A digital oscillator places every rising edge exactly at (k + 0.5) periods. A pulse source was tried first: at a
-* 0.5 us step ngspice missed the end of its rise at some edges and the bridge saw the edge up to 32 ns late, which
-* would move the edge that samples EN_REQ.
+* A digital oscillator places every rising edge exactly at (k + 0.5) periods. Through a bridge, a pulse source's edge
+* came up to 32 ns late at a 0.5 us step (benches/studies/clock_edges.sh), which would move the edge that samples
+* EN_REQ.
 .param period = {1u / fclk_mhz}
 vclock_control clock_control 0 0
 aclock clock_control clk clock
@@ -40,7 +40,8 @@ abridge_out [den dready dtrim3 dtrim2 dtrim1 dtrim0] [en_ctrl ready trim3_ctrl t
 
 * ENABLE AND CODE
 * force = 1 holds EN high and the code at 8 for the reference operating point, and force = 0 hands both to the
-* controller. The expressions go without braces, because a braced term before v() read a constant 1 V.
+* controller. The expressions go without braces, because with braced terms EN stayed at one level below VDDA
+* whatever the controller drove.
 .param force = 1
 ben en 0 v=force * vdd + (1 - force) * v(en_ctrl)
 btrim3 trim3 0 v=force * vdd + (1 - force) * v(trim3_ctrl)
