@@ -72,7 +72,7 @@ Cosim bench
 - Reset is released at a quarter period, and the trim code 8 is loaded at the first edge. EN_REQ rises 10 ns after the fifth rising edge.
 - The deck first solves the operating point with EN high and code 8 forced by behavioural sources (the unforced operating point of the startup bench). It then hands EN and the code to the controller, and the transient starts from the power-down state.
 
-The bench prints ``ready_time_us`` (EN_REQ to READY, both at VDDA / 2), ``ready_error_mv`` (VREF at READY against the operating point), ``ready_late_periods`` (ready_time_us less 78 periods and 10 ns, in periods) and ``settle_us`` (EN to the last time VREF leaves 10 mV of the operating point). The hand figure is 78 periods less 10 ns, 97.49 us at 0.8 MHz and 62.39 us at 1.25 MHz, before the bridge delays. The project's own row sequencer_ready_edge holds ``ready_late_periods`` within a quarter period at both clocks and both supplies, because a count one off moves READY by a whole period and the 100 us of sequencer_clock_time cannot see that at the fast clock.
+The bench prints ``ready_time_us`` (EN_REQ to READY, both at VDDA / 2), ``ready_error_mv`` (VREF at READY against the operating point), ``ready_late_periods`` (ready_time_us less 78 periods and 10 ns, in periods) and ``settle_us`` (EN to the last time VREF leaves 10 mV of the operating point). The hand figure is 78 periods less 10 ns, 97.49 us at 0.8 MHz and 62.39 us at 1.25 MHz, before the bridge delays. The project's own row sequencer_ready_edge holds ``ready_late_periods`` within a quarter period at both clocks and both supplies, because a count one off moves READY by a whole period and the 100 us of sequencer_clock_time cannot see that at either clock (79 periods at 0.8 MHz are 98.75 us).
 
 ``tests/test_cosim_bench.py`` runs the same deck through the seeded driver on a stand-in block (VREF rising through 10 us of RC once EN is high, ``tests/cases/cosim/standin.spice``). There ``ready_time_us`` lies 6 ns after the hand figure at both clocks (the test allows 4 to 8 ns), ``ready_error_mv`` agrees within 2 % with 1040 mV times exp(-76 T / 10 us) (2.38 mV at 1.25 MHz), and ``settle_us`` within 1 % with 10 us times ln(104). Libraries built from the count-75 and count-77 patches read -1 and +1 periods late, a deck whose library does not load fails, and a request that never rises leaves no READY figure.
 
