@@ -91,6 +91,17 @@ def run_seeded(folder, seed, bench, header, netlists, init=(), post=None, osdi=T
     return result, printed(result.stdout)
 
 
+def patched_rtl(folder, patch):
+    """A copy of rtl/bandgap_ctrl.v under folder/rtl, with a patch of tests/cases/rtl applied when one is named."""
+    (folder / "rtl").mkdir(parents=True)
+    shutil.copy(ROOT / "rtl" / "bandgap_ctrl.v", folder / "rtl")
+    if patch:
+        done = subprocess.run(["git", "apply", str(ROOT / "tests" / "cases" / "rtl" / f"{patch}.patch")],
+                              cwd=folder, capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+    return folder / "rtl" / "bandgap_ctrl.v"
+
+
 def planted(folder, bench, lines=(), replace=()):
     """A test copy of a bench: (old, new) line replacements, then lines added just before .control."""
     text = open(bench).read()

@@ -1,16 +1,13 @@
 import math
 import os
-import pathlib
-import shutil
 import subprocess
 
 import pytest
-from benchrun import ROOT, planted, run_seeded
+from benchrun import ROOT, patched_rtl, planted, run_seeded
 
 BENCH = ROOT / "benches" / "bandgap" / "cosim.sp"
 SEED = ROOT / "benches" / "bandgap" / "powerup.sp"
 STANDIN = ROOT / "tests" / "cases" / "cosim" / "standin.spice"
-RTL_CASES = ROOT / "tests" / "cases" / "rtl"
 LIBRARY = ROOT / "build" / "cosim" / "bandgap_ctrl.so"
 MODEL_LINE = '.model controller d_cosim simulation="$ROOT/build/cosim/bandgap_ctrl.so"'
 
@@ -37,15 +34,11 @@ def one(figures, name):
 
 def library_with(folder, patch):
     """The controller's library built by vlnggen from a copy of the RTL with a test patch applied."""
-    (folder / "rtl").mkdir(parents=True)
-    shutil.copy(ROOT / "rtl" / "bandgap_ctrl.v", folder / "rtl")
-    done = subprocess.run(["git", "apply", str(RTL_CASES / f"{patch}.patch")], cwd=folder, capture_output=True,
-                          text=True)
-    assert done.returncode == 0, done.stderr
+    source = patched_rtl(folder, patch)
     build = folder / "build"
     build.mkdir()
-    subprocess.run(["ngspice", "vlnggen", str(folder / "rtl" / "bandgap_ctrl.v")], cwd=build, capture_output=True,
-                   text=True, timeout=300, env={**os.environ, "HOME": str(folder)})
+    subprocess.run(["ngspice", "vlnggen", str(source)], cwd=build, capture_output=True, text=True, timeout=300,
+                   env={**os.environ, "HOME": str(folder)})
     library = build / "bandgap_ctrl.so"
     assert library.is_file(), f"vlnggen left no library for {patch}"
     return library

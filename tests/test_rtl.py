@@ -1,12 +1,10 @@
-import pathlib
 import shutil
 import subprocess
 
 import pytest
+from benchrun import ROOT, patched_rtl
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "tests" / "rtl" / "bandgap_ctrl_tb.v"
-CASES = ROOT / "tests" / "cases" / "rtl"
 PASSED = "bandgap_ctrl_tb: every check passed"
 
 
@@ -15,12 +13,7 @@ def run_testbench(folder, patch=None, sources=("rtl/bandgap_ctrl.v",)):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is needed for the controller's testbench")
-    (folder / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl" / "bandgap_ctrl.v", folder / "rtl")
-    if patch:
-        done = subprocess.run(["git", "apply", str(CASES / f"{patch}.patch")], cwd=folder, capture_output=True,
-                              text=True)
-        assert done.returncode == 0, done.stderr
+    patched_rtl(folder, patch)
     built = subprocess.run(["iverilog", "-g2012", "-o", "tb.vvp", *sources, str(TESTBENCH)], cwd=folder,
                            capture_output=True, text=True)
     if built.returncode != 0:

@@ -77,7 +77,7 @@ print ready_time_us
 print ready_error_mv
 
 * READY AGAINST THE HAND FIGURE
-* A count that is one off moves READY by a whole period, which the 100 us limit cannot see at the fast clock.
+* A count that is one off moves READY by a whole period, which the 100 us limit cannot see at either clock.
 let ready_late_periods = (ready_time_us - (78 / clock_mhz - 0.01)) * clock_mhz
 print ready_late_periods
 
