@@ -26,12 +26,12 @@ Matrix
 ===============  ============  ===========  ==========  ==============  ==============  ==============
 cell             unit (um)     units        MIM (um2)   C typical (pF)  C bcs (pF)      size (um)
 ===============  ============  ===========  ==========  ==============  ==============  ==============
-``cmim_miller``  30 x 30       2 x 2        3600        5.419           4.879           64.36 x 64.36
+``cmim_miller``  30 x 30       1 x 3        2700        4.064           3.659           94.96 x 33.76
 ``cmim_bias``    20 x 20       1 x 1        400         0.603           0.543           23.76 x 23.76
 ``cmim_large``   40 x 40       3 x 3        14400       21.658          19.498          124.96 x 124.96
 ===============  ============  ===========  ==========  ==============  ==============  ==============
 
-``cmim_miller`` is given as a target of 4.06 pF in 30 x 30 um units, which rounds to three units (the bandgap sizing's choice). ``cmim_large`` is the density point. Its drawn density over the whole cell, ring included, is 1.387 fF/um2 at typical and 1.249 fF/um2 at cap_bcs. The two small cells lose more of their area to the ring and the plate borders (``cmim_bias`` draws 0.962 fF/um2 at cap_bcs), so only the large cell's density is judged.
+``cmim_miller`` is given as a target of 4.06 pF in 30 x 30 um units, which rounds to three units (the bandgap sizing's choice). Three is prime, so they are drawn in one row. ``cmim_large`` is the density point. Its drawn density over the whole cell, ring included, is 1.387 fF/um2 at typical and 1.249 fF/um2 at cap_bcs. The two small cells lose more of their area to the ring and the plate borders (``cmim_bias`` draws 0.962 fF/um2 at cap_bcs), so only the large cell's density is judged.
 
 Construction
 ------------
@@ -62,7 +62,7 @@ The figures come from the primitives run, ``signoff run signoff/primitives.toml`
 ===============  ==========  ================  ==================
 cell             DRC         LVS               wiring (fF)
 ===============  ==========  ================  ==================
-``cmim_miller``  clean       4 devices match   52.6
+``cmim_miller``  clean       3 devices match   44.4
 ``cmim_bias``    clean       1 device matches  10.7
 ``cmim_large``   clean       9 devices match   163.6
 ===============  ==========  ================  ==================
@@ -72,7 +72,7 @@ Most of the wiring capacitance is BOT to the substrate, which the bench shorts. 
 ======================  ================  ================  ================
 figure                  typical, 27 C     slow_cold, -40 C  fast_hot, 125 C
 ======================  ================  ================  ================
-``miller_pf``           5.4362            5.9748            4.8980
+``miller_pf``           4.0798            4.4838            3.6762
 ``bias_pf``             0.6078            0.6676            0.5480
 ``large_pf``            21.6977           23.8522           19.5450
 ``density_ff_per_um2``  1.3895            1.5275            1.2517
