@@ -81,4 +81,4 @@ total           2369
 
 Inside make check the RTL testbench and the unit tests took 228 s and the two signoff configurations, run at the same time, 2051 s. The whole run took 4328.7 s of CPU time (4219.8 s user and 108.9 s system). That is 39.5 minutes of wall time and 72.1 core-minutes, against 60 minutes, 45 minutes serial and 90 core-minutes, so 5.5 minutes of the serial budget and 17.9 core-minutes remain for steps 5, 7 and 8. The signoff stage ends with the bandgap configuration, which is the serial path, so the extracted bandgap of step 5 cannot land at this cost without a cheaper temp bench, which the cost table of that step must show. An earlier run of the same commit beside a ``make && make check`` of a second clone on the other six cores took 43.6 minutes and 80.1 core-minutes. The run before the controller, at the temp and trim landing (00e10a0), took 35.3 minutes and 63.4 core-minutes.
 
-The decap note fix (e1aa3b3) changed documents only and adds no cost. Its ``.ci/run`` on a clean clone, set up and pinned as above and alone on the machine, still took 53.0 minutes and 96.9 core-minutes (5683.5 s user and 131.0 s system) on 27 December 2026. Inside it make took 91 s, the RTL testbench and the unit tests 332 s and the signoff stage 2754 s, with 2083 s for the bandgap spec check and 670 s for its faults. The code is that of 4907444, which ran in 76.0 core-minutes on the machine of the controller landing, so the machine of that run ran the same work about 27 % slower. The 90 core-minute budget is missed there by 6.9 core-minutes, and the serial path of 2754 s is over the 45 minutes by 0.9 minutes. Both stay on ``signoff/pending`` until a cheaper bandgap configuration brings them back under.
+The decap note fix (e1aa3b3) changed documents only and adds no cost. Its ``.ci/run`` on a clean clone, set up and pinned as above and alone on the machine, still took 53.0 minutes and 96.9 core-minutes (5683.5 s user and 131.0 s system) on 27 December 2026. Inside it make took 91 s, the RTL testbench and the unit tests 332 s and the signoff stage 2754 s, with 2083 s for the bandgap spec check and 670 s for its faults. The code is that of 4907444, which ran in 76.0 core-minutes on the machine of the controller landing, so the machine of that run ran the same work about 27 % slower. The 90 core-minute budget is missed there by 6.9 core-minutes, and the whole run, which is the serial path as in the table above, is over the 45 minutes by 8.0 minutes. Both stay on ``signoff/pending`` until a cheaper bandgap configuration brings them back under.
